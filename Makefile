@@ -1,0 +1,61 @@
+# sar_adc
+
+SHELL := /bin/bash
+ROOT := $(abspath .)
+BUILD := $(ROOT)/build
+COSIM := $(BUILD)/rtl/sar_ctrl_cosim.so
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all cosim convert test check signoff clean records record-sampler record-cdac record-ron record-comparator
+
+all: cosim
+
+# Build the control library for d_cosim
+$(COSIM): rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
+	rm -rf $(BUILD)/rtl && mkdir -p $(BUILD)/rtl
+	cd $(BUILD)/rtl && ngspice vlnggen -- --top-module sar_ctrl_cosim -Wall \
+		$(ROOT)/rtl/sar_ctrl_cosim.v $(ROOT)/rtl/sar_ctrl.sv
+	diff <(grep VL_DATA $(BUILD)/rtl/sar_ctrl_cosim_obj_dir/outputs.h) rtl/cosim_outputs.txt
+	test -f $(COSIM)
+
+cosim: $(COSIM)
+
+# Convert the eight held inputs at typical
+convert: $(COSIM)
+	signoff sim signoff/sar_adc.toml convert --corner tt
+	@echo "codes at tt, 5 MS/s:"
+	@cat $(BUILD)/signoff/sar_adc.sim.convert/spec/convert/tt/codes.txt
+
+# Run the measurement tests
+test:
+	tclsh tests/all.tcl
+
+# Run every sign-off configuration
+signoff: $(COSIM)
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# Recorded runs, outside sign-off
+RECORD := signoff sim benches/records.toml
+
+record-sampler:
+	$(RECORD) sampler_tone --corner tt
+	$(RECORD) sampler_tone --corner ss_cold
+
+record-cdac:
+	for corner in tt ss_cold ss_hot; do $(RECORD) cdac_settle --corner $$corner || exit 1; done
+
+record-ron:
+	for corner in tt ss_cold ss_hot; do $(RECORD) switch_ron --corner $$corner || exit 1; done
+
+record-comparator:
+	for corner in tt ss_cold ss_hot ff_hot; do $(RECORD) comparator_op --corner $$corner --schematic || exit 1; done
+
+records: record-sampler record-cdac record-ron record-comparator
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,87 @@
+sar_adc input-referred offset of the coupling block and comparator
+
+.param rate=5e6
+.param tc={1/(24*rate)}
+.param vdiff=0
+.csparam tc={tc}
+.csparam half={vdd/2}
+.include $ROOT/cells/sar_core.spice
+
+* Supplies and references
+vdd vdd 0 {vdd}
+vrefp_src vrefp_s 0 1.4
+rrefp_s vrefp_s vrefp_b 10
+crefp_b vrefp_b 0 100n
+lrefp vrefp_b vrefp_l 1n
+rrefp_l vrefp_l vrefp 0.5
+vrefn_src vrefn_s 0 0.4
+rrefn_s vrefn_s vrefn_b 10
+crefn_b vrefn_b 0 100n
+lrefn vrefn_b vrefn_l 1n
+rrefn_l vrefn_l vrefn 0.5
+vcm_src vcm_s 0 0.9
+rcm_s vcm_s vcm_b 10
+ccm_b vcm_b 0 100n
+lcm vcm_b vcm_l 1n
+rcm_l vcm_l vcm 0.5
+vcmc_src vcmc_s 0 1.0
+rcmc_s vcmc_s vcmc 100
+ccmc_b vcmc 0 10n
+ibias_src 0 ibias 10u
+rbias_s ibias 0 1meg
+
+* Held differential input
+vinp_src vinp_s 0 {0.9 + vdiff/2}
+vinn_src vinn_s 0 {0.9 - vdiff/2}
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* One sign decision in the frame order
+* The operating point is the settled track state, so the frame starts half a clock before
+* edge 2: ph1e falls at 2, ph1 at 2.5, ph2 rises at 3, rst falls at 3.5 and clk_cmp
+* rises at 4, with edge k at (k - 1.5) tc. The decision is read just before edge 5.
+vph1 ph1 0 pwl(0 {vdd} {1.0*tc} {vdd} {1.0*tc + 100p} 0)
+vph1e ph1e 0 pwl(0 {vdd} {0.5*tc} {vdd} {0.5*tc + 100p} 0)
+vph2 ph2 0 pwl(0 0 {1.5*tc} 0 {1.5*tc + 100p} {vdd})
+vrst rst 0 pwl(0 {vdd} {2.0*tc} {vdd} {2.0*tc + 100p} 0)
+vclk clk_cmp 0 pwl(0 0 {2.5*tc} 0 {2.5*tc + 100p} {vdd})
+vbits bits 0 0
+
+* Converter front end with the DAC held at zero
+xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
++ bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits
++ cmp vdd 0 sar_core
+
+.save v(cmp)
+.option klu
+
+.control
+* Search the input at which the sign decision flips
+* Eleven halvings of the 80 mV window leave a bracket of 39 uV.
+* cmp high means the held input is above the DAC level, so the threshold lies below.
+let low = -0.04
+let high = 0.04
+let t_read = 3.4*tc
+let t_stop = 3.5*tc
+let passes = 0
+while passes lt 11
+  let middle = (low + high)/2
+  alterparam vdiff = $&middle
+  reset
+  tran 20p $&t_stop 0 50p
+  meas tran decision find v(cmp) at=$&t_read
+  if decision gt half
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy
+  let passes = passes + 1
+end
+
+let offset_mv = 1e3*(low + high)/2
+let bracket_mv = 1e3*(high - low)
+echo "offset_mv = $&offset_mv"
+echo "offset_bracket_mv = $&bracket_mv"
+.endc
+.end

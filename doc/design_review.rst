@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. The reviewers had the
+requirements and the plan only, and each finding below came with a failing case
+worked by hand. The plan already carries every fix. The last column names the test
+or run that covers the finding, and what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The coupling inverts the sense, cmpp - cmpn = alpha (Vx - VA). With cmp taken
+       from outp, -0.75 V reads as a positive sign and every input goes to the
+       opposite rail.
+     - high
+     - cmp is the comparator's outn, high when cmpn > cmpp, which means the held
+       input is above the DAC level.
+     - ``tcl/convert_post.tcl`` fails on a fitted gain that is negative or absent,
+       on a -0.75 V code at or above 512 and on a +0.75 V code at or below 511.
+       ``tests/linearity.test`` plants each of these. The comparator bench prints
+       ``sign_errors``.
+   * - R2
+     - Standard switches at 0.9 V and 1.0 V are off at ss, 1.62 V, -40 C (80 kohm,
+       65 kohm), so a rejected MSB cannot return to vcm in one clock.
+     - high
+     - Every switch near 0.9 V or 1.0 V is LVT, sized at ss_cold.
+     - ``make record-ron``, recorded in ``doc/records/switch_ron.rst`` at tt,
+       ss_cold and ss_hot. The conversion row at ss_cold runs in every
+       ``signoff run``.
+   * - R3
+     - The input gates swing from 180 ohm to 1 kohm at ss_cold and set about
+       -55 dBc HD3. Wider gates add channel charge, which bottom-plate sampling does
+       not reject in this topology.
+     - high
+     - rst falls half a clock after ph2 closes, so vcm takes the input gates'
+       charge. The input gates are LVT 60/120 um.
+     - ``make record-sampler``, recorded in ``doc/records/sampler_tone.rst``: HD3
+       -87.8 dBc at tt and -60.8 dBc at ss_cold. The ss_cold figure misses the
+       -70 dBc target and the -64 dBc limit, and is listed in
+       ``doc/failures.rst``.
+   * - R4
+     - Offset and noise were budgeted at the comparator pins, but the rows are at
+       the converter input, so alpha about 0.8 lifts a 3.9 mV offset to 5 mV.
+     - medium
+     - Every term is referred to the input through alpha, Cc = 0.6 pF, Cx at most
+       0.1 pF, preamp gain at least 6.
+     - The ``offset_sigma`` row, 30 seeds through sampler, comparator and DAC, in
+       every ``signoff run``. Alpha is 0.855 to 0.887 in the sampler and comparator
+       runs. The noise run belongs to the model.
+   * - R5
+     - No conversion ran slow and hot, where the vrefn switch is weakest.
+     - high
+     - Fourth corner ss_hot; reference switches sized there.
+     - The ``convert`` row at ss_hot in every ``signoff run``, and
+       ``make record-cdac`` (``doc/records/cdac_settle.rst``).
+   * - R6
+     - The gain model was wrong: the threshold is set by everything on the joined
+       DAC top, not by bare top-plate steps.
+     - medium
+     - Full scale is Vref C_DAC/C_top. Model weights are thresholds of the
+       coupled chain.
+     - The conversion post prints ``gain_error_pct`` and ``offset_lsb`` beside
+       ``error_lsb``. The agreement row belongs to the model.
+   * - R7
+     - CI time did not close, at about 45 minutes against 30.
+     - medium
+     - One conversion deck at most 5 minutes, faults on short benches.
+     - The wall time of one whole ``signoff run`` is recorded in the README.
+   * - R8
+     - Logic power at 120 MHz is 0.22 to 0.29 mW, which d_cosim cannot show.
+     - low
+     - Logic budget 0.3 mW with clock enables, stated beside the power row.
+     - The flow's power estimate, with the flow. Listed in ``signoff/pending``.
+   * - R9
+     - At 10 MS/s a deck with a fixed clock would repeat the 5 MS/s run under the
+       stretch row's name.
+     - medium
+     - Every deck takes its clock, ``.tran`` and windows from ``rate``.
+     - Every deck in ``benches/`` derives its clock period as 1/(24 rate). The
+       ``convert_10msps`` stretch row runs at every corner.
+   * - R10
+     - After rst_n there is no edge 23.5 to start the first acquisition, and the
+       latches power up metastable.
+     - low
+     - Reset holds the track state, and the first frame opens with a full
+       acquisition.
+     - The conversion deck prints ``reset_wrong``, the count of phases out of the
+       track state after reset (0 in every run so far). The Icarus reset test
+       belongs to the logic bench.

@@ -1,0 +1,107 @@
+Design failures
+===============
+
+Each failure met while the converter was brought up is kept here with its cause and its
+fix, so that you do not meet it twice.
+
+Control outputs above bit 31 read as other bits
+-----------------------------------------------
+
+The first whole-converter run gave codes that wrapped around mid-scale, and ``valid``
+was high for two clocks in the wrong place. The shim that ``ngspice vlnggen`` builds
+tests each output bit with ``1 << i`` on a 32-bit ``int``, so bit 32 reads bit 0, bit 33
+reads bit 1 and bit 31 reads the OR of every bit from 31 up. The 34-bit output vector
+of the wrapper lost ``data[9]``, ``data[8]`` and ``valid``.
+
+Fix: the wrapper has two output vectors of 23 and 11 bits. vlnggen may reorder them, so
+the Makefile compares the order in the generated ``outputs.h`` with
+``rtl/cosim_outputs.txt`` and stops the build when they differ.
+
+Comparison operators in ngspice control lines
+---------------------------------------------
+
+``let reset_wrong = (a < b) + ...`` in the conversion deck failed with "no such
+variable", because ngspice takes ``<`` and ``>`` in a control line as redirection.
+
+Fix: every comparison in a ``.control`` block uses ``lt``, ``gt``, ``le`` and ``ge``.
+
+Code table printed against the time axis
+----------------------------------------
+
+``print vin code > codes.txt`` in the conversion deck printed the eight codes against
+the transient's time scale, which is 42,000 rows long. The post still found the eight
+codes, but only because the other rows were empty.
+
+Fix: the deck writes one ``echo`` row a frame, and the post refuses any row that is not
+three numbers.
+
+Kit buffer port order
+---------------------
+
+The first logic include wired ``sky130_fd_sc_hd__buf_2`` as ``A X VGND ...``. The
+operating point put the buffer outputs at 0.49 V and no clock reached the logic.
+
+Fix: kit cells take ``A VGND VNB VPB VPWR X``, and each instance was checked against
+the kit's netlist.
+
+Comparator repeated its last decision on 0.8 mV
+-----------------------------------------------
+
+A NAND output latch taken straight from the StrongARM nodes loaded the two sides
+differently, depending on the previous decision. Both 0.8 mV decisions came out with the
+sign of the large decision before them.
+
+Fix: each StrongARM node drives one minimum inverter, whose load does not depend on
+the state, and the latch sits behind the inverters.
+
+Instance comments break the sign-off netlist reader
+---------------------------------------------------
+
+A ``*`` comment after the parameters of an instance line made the sign-off command
+fail with "no .subckt V". Comments beside devices use ``$``.
+
+Whole-converter deck too slow
+-----------------------------
+
+The first conversion of nine frames took about 11 minutes of one ngspice thread at
+typical, against 5 minutes. The DAC drivers, built from kit cells with many fingers,
+held 756 of the converter's roughly 870 transistors. Two changes were made:
+``.option klu`` in the conversion and offset decks (1.6 times faster on the same
+netlist) and DAC drivers written as single wide transistors.
+
+Sampling distortion at ss_cold
+------------------------------
+
+The recorded sampler run (``make record-sampler``) gives HD3 of -60.8 dBc at ss_cold for
+the -1 dBFS tone near 2.3 MHz, against a target of -70 dBc and a budget limit of
+-64 dBc. At tt it is -87.8 dBc. The first-order estimate of the plan assumed the input
+gate alone. In simulation, doubling the input gates gains only 3.5 dB and a wider
+comparator-node switch also helps, so the charge that flows through Cc while the
+input tracks sees both the signal-dependent input gate and the 3.7 kohm ph1e switch.
+
+Fix: not made yet. The candidates are a gate-boosted input switch, which holds the
+gate overdrive constant over the input range, and a lower-resistance ph1e switch. The
+SNDR row of the model will carry the measured figure until then.
+
+Codes one frame ahead of their inputs
+-------------------------------------
+
+The first conversion that ran gave a best-fit error of 75 LSB, with the codes of the
+top two inputs equal. The deck's input steps were placed one frame early, so each
+frame converted the next input, and the last input was converted twice.
+
+Fix: input i is set at edge 12 of frame i - 1, and the deck's comment says so.
+
+Transfer curve bent at the ends
+-------------------------------
+
+With the codes aligned, the conversion at tt gave a best-fit error of 1.25 LSB, and the
+steps between the eight inputs shrank from 127 codes in the middle to 124 at the ends.
+The DAC top must swing to the held input level before the comparator balances, so any
+voltage-dependent capacitance on the top bends the curve. Drawing the wide switches
+as fingers cut the junctions by about 45 % and did not help (1.6 LSB). The cause was
+the ph2 gate of the sampler: it stays on through the conversion, and the channel of
+its 40 um pmos (about 0.12 pF) fades as the top falls toward the pmos threshold.
+
+Fix: the ph2 gate is LVT 2/4 um, 6.1 kohm at ss_cold. The error at tt fell to
+0.58 LSB, and the gain error from 15 % to 7.6 %, inside the 8 % budget.

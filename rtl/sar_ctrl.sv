@@ -1,0 +1,126 @@
+// Sign-first SAR control
+
+module sar_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic       ph1,
+    output logic       ph1e,
+    output logic       ph2,
+    output logic       rst,
+    output logic       clk_cmp,
+    output logic [8:0] up,
+    output logic [8:0] dn,
+    output logic [9:0] data,
+    output logic       valid
+);
+
+    localparam logic [4:0] LAST = 5'd23;
+
+    logic [1:0] reset_sync;
+    logic       run_n;
+    logic [4:0] edge_count;
+    logic       early;
+    logic       sign;
+    logic [8:0] magnitude;
+    logic [8:0] trial;
+    logic [8:0] kept;
+    logic       decide;
+
+    // Synchronise reset release
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign run_n = reset_sync[1];
+
+    // Count clock edges in the frame
+    // Reset parks the count at the last edge, so the first frame opens with a full acquisition.
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                  edge_count <= LAST;
+        else if (edge_count == LAST) edge_count <= '0;
+        else                         edge_count <= edge_count + 5'd1;
+
+    // Track phases on the falling edge
+    // ph1 and rst rise at 23.5, ph1 falls at 2.5 and rst at 3.5.
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) begin
+            ph1 <= 1'b1;
+            rst <= 1'b1;
+        end else begin
+            if (edge_count == LAST) ph1 <= 1'b1;
+            else if (edge_count == 5'd2) ph1 <= 1'b0;
+
+            if (edge_count == LAST) rst <= 1'b1;
+            else if (edge_count == 5'd3) rst <= 1'b0;
+        end
+
+    // Open the comparator-side switch at edge 2
+    // ph1e is ph1 cut short by a rising-edge flag, so it falls at 2 and rises with ph1 at 23.5.
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                      early <= 1'b1;
+        else if (edge_count == 5'd1)     early <= 1'b0;
+        else if (edge_count == LAST - 5'd1) early <= 1'b1;
+
+    assign ph1e = ph1 & early;
+
+    // Join the coupling capacitors to the DAC from edge 3 to 23
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                      ph2 <= 1'b0;
+        else if (edge_count == 5'd2)     ph2 <= 1'b1;
+        else if (edge_count == LAST - 5'd1) ph2 <= 1'b0;
+
+    // Clock the comparator on edges 4, 6, ... 22
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) clk_cmp <= 1'b0;
+        else        clk_cmp <= (edge_count >= 5'd3) && (edge_count <= 5'd21) && edge_count[0];
+
+    // Keep the trial bit where the comparator agrees with the sign
+    assign kept   = magnitude | ((cmp == sign) ? trial : '0);
+    assign decide = (edge_count >= 5'd6) && (edge_count <= 5'd22) && !edge_count[0];
+
+    // Take the sign and search the magnitude
+    // The decision of edge 2k is read at edge 2k+1, one clock after the comparator fired.
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            sign      <= 1'b0;
+            magnitude <= '0;
+            trial     <= '0;
+        end else if (edge_count == 5'd4) begin
+            sign      <= cmp;
+            magnitude <= '0;
+            trial     <= 9'b1_0000_0000;
+        end else if (decide) begin
+            magnitude <= kept;
+            trial     <= trial >> 1;
+        end
+
+    // Drive the trial and kept bits to one side of the DAC
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            up <= '0;
+            dn <= '0;
+        end else if (edge_count == 5'd4) begin
+            up <= cmp  ? 9'b1_0000_0000 : '0;
+            dn <= !cmp ? 9'b1_0000_0000 : '0;
+        end else if (decide && edge_count != 5'd22) begin
+            up <= sign  ? kept | (trial >> 1) : '0;
+            dn <= !sign ? kept | (trial >> 1) : '0;
+        end else if (edge_count == 5'd22) begin
+            up <= '0;
+            dn <= '0;
+        end
+
+    // Register the offset-binary code
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            data  <= '0;
+            valid <= 1'b0;
+        end else if (edge_count == 5'd22) begin
+            data  <= sign ? {1'b1, kept} : {1'b0, ~kept};
+            valid <= 1'b1;
+        end else begin
+            valid <= 1'b0;
+        end
+
+endmodule
