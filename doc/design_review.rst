@@ -42,7 +42,7 @@ or run that covers the finding, and what it showed.
      - rst falls half a clock after ph2 closes, so vcm takes the input gates'
        charge. The input gates are LVT 60/120 um.
      - ``make record-sampler``, recorded in ``doc/records/sampler_tone.rst``: HD3
-       -87.8 dBc at tt and -60.8 dBc at ss_cold. The ss_cold figure misses the
+       -87.6 dBc at tt and -62.2 dBc at ss_cold. The ss_cold figure misses the
        -70 dBc target and the -64 dBc limit, and is listed in
        ``doc/failures.rst``.
    * - R4

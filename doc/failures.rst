@@ -67,16 +67,19 @@ The first conversion of nine frames took about 11 minutes of one ngspice thread 
 typical, against 5 minutes. The DAC drivers, built from kit cells with many fingers,
 held 756 of the converter's roughly 870 transistors. Two changes were made:
 ``.option klu`` in the conversion and offset decks (1.6 times faster on the same
-netlist) and DAC drivers written as single wide transistors.
+netlist) and DAC drivers written as single wide transistors, 200 transistors a half
+with the switches. One conversion deck now takes 4 to 5 minutes. The offset deck, which
+runs the same front end eleven times, still takes about 70 s a sample against the
+30 s aimed at.
 
 Sampling distortion at ss_cold
 ------------------------------
 
-The recorded sampler run (``make record-sampler``) gives HD3 of -60.8 dBc at ss_cold for
+The recorded sampler run (``make record-sampler``) gives HD3 of -62.2 dBc at ss_cold for
 the -1 dBFS tone near 2.3 MHz, against a target of -70 dBc and a budget limit of
--64 dBc. At tt it is -87.8 dBc. The first-order estimate of the plan assumed the input
-gate alone. In simulation, doubling the input gates gains only 3.5 dB and a wider
-comparator-node switch also helps, so the charge that flows through Cc while the
+-64 dBc. At tt it is -87.6 dBc. The first cut gave -60.8 dBc at ss_cold. The
+first-order estimate of the plan assumed the input gate alone. In simulation, doubling
+the input gates gains only 3.5 dB and a wider comparator-node switch also helps, so the charge that flows through Cc while the
 input tracks sees both the signal-dependent input gate and the 3.7 kohm ph1e switch.
 
 Fix: not made yet. The candidates are a gate-boosted input switch, which holds the

@@ -61,24 +61,29 @@ Its library is tested with ``tclsh tests/spectrum.test``.
 Results
 -------
 
-4096 frames at 5 MS/s, each corner from the ``signoff sim`` command above.
+4096 frames at 5 MS/s, each corner from ``signoff sim benches/records.toml
+sampler_tone``, the command that ``make record-sampler`` runs.
 
-=========  =======  =========  =========  =====  ========
-Corner     SNDR     HD3        HD2        Alpha  Run time
-=========  =======  =========  =========  =====  ========
-tt         85.7 dB  -87.8 dBc  -128 dBc   0.855  894 s
-ss_cold    59.1 dB  -60.8 dBc  -133 dBc   0.860  838 s
-=========  =======  =========  =========  =====  ========
+=========  =======  =========  =========  =====
+Corner     SNDR     HD3        HD2        Alpha
+=========  =======  =========  =========  =====
+tt         85.2 dB  -87.6 dBc  -131 dBc   0.855
+ss_cold    59.5 dB  -62.2 dBc  -128 dBc   0.862
+=========  =======  =========  =========  =====
+
+Each corner took about 15 minutes of one thread.
 
 Alpha is the amplitude of the held tone divided by the input peak. It is the
 gain Cc/(Cc + Cx) of the coupling, with the opposite sense (a positive input
 gives a negative held difference).
 
-At ss_cold the third harmonic is about 9 dB above the -70 dBc target for
-sampling distortion and 3 dB above the -64 dBc limit of the error budget. It
-sets the SNDR of the record. The result does not come from the solver: a
-256-frame record at ss_cold gives -60.9 dBc with ``reltol=1e-3``, as in the deck,
-and -61.0 dBc with ``reltol=1e-4``.
+At ss_cold the third harmonic is about 8 dB above the -70 dBc target for
+sampling distortion and 2 dB above the -64 dBc limit of the error budget. It
+sets the SNDR of the record. The result does not come from the solver: an
+earlier 256-frame record of the first-cut cell at ss_cold gave -60.9 dBc with
+``reltol=1e-3``, as in the deck, and -61.0 dBc with ``reltol=1e-4``. That
+first cut, with a 20/40 um ph2 gate and the sample read at edge 3.4, gave
+-60.8 dBc on 4096 frames.
 
 Not covered
 -----------

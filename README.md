@@ -56,12 +56,12 @@ Other figures of the same runs: the fitted gain error is +7.6 % at tt (the true 
 
 | Recorded run | Figure | Run |
 |---|---|---|
-| sampler distortion, -1 dBFS tone at 1879/4096 of 5 MS/s | TONE_FIGURES | `make record-sampler` |
+| sampler distortion, -1 dBFS tone at 1879/4096 of 5 MS/s | HD3 -87.6 dBc and SNDR 85.2 dB at tt; HD3 -62.2 dBc and SNDR 59.5 dB at ss_cold, above the -64 dBc budget limit | `make record-sampler` |
 | DAC half settling in one clock | at most 0.016 LSB of residue at tt, ss_cold and ss_hot | `make record-cdac` |
 | switch on-resistance | see `doc/records/switch_ron.rst` | `make record-ron` |
 | comparator preamp gain | 6.13 (ff_hot) to 9.78 (ss_cold), node capacitance 85 to 91 fF | `make record-comparator` |
 
-Run times, one ngspice thread per run: the conversion deck takes 4 to 5 minutes at 5 MS/s, the comparator deck about 3 s, and one offset sample about 70 s, over the 30 s aimed at. One whole `signoff run signoff/sar_adc.toml` took 9 min 35 s of wall time on 8 cores, with two other simulations running beside it.
+Run times, one ngspice thread per run: the conversion deck takes 4 to 5 minutes at 5 MS/s, the comparator deck about 3 s, and one offset sample about 70 s, over the 30 s aimed at. On 8 cores, one whole `.ci/run` on a clean clone with an empty HOME took 7 min 55 s, of which the specification rows of `signoff run signoff/sar_adc.toml` took 462 s.
 
 ## Running it
 
