@@ -79,8 +79,9 @@ The recorded sampler run (``make record-sampler``) gives HD3 of -62.2 dBc at ss_
 the -1 dBFS tone near 2.3 MHz, against a target of -70 dBc and a budget limit of
 -64 dBc. At tt it is -87.6 dBc. The first cut gave -60.8 dBc at ss_cold. The
 first-order estimate of the plan assumed the input gate alone. In simulation, doubling
-the input gates gains only 3.5 dB and a wider comparator-node switch also helps, so the charge that flows through Cc while the
-input tracks sees both the signal-dependent input gate and the 3.7 kohm ph1e switch.
+the input gates gains only 3.5 dB and a wider comparator-node switch also helps, so the
+charge that flows through Cc while the input tracks sees both the signal-dependent
+input gate and the 3.7 kohm ph1e switch.
 
 Fix: not made yet. The candidates are a gate-boosted input switch, which holds the
 gate overdrive constant over the input range, and a lower-resistance ph1e switch. The

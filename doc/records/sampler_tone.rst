@@ -71,7 +71,8 @@ tt         85.2 dB  -87.6 dBc  -131 dBc   0.855
 ss_cold    59.5 dB  -62.2 dBc  -128 dBc   0.862
 =========  =======  =========  =========  =====
 
-Each corner took about 15 minutes of one thread.
+The first-cut runs took 894 s (tt) and 838 s (ss_cold) of one thread. The runs in
+the table were not timed.
 
 Alpha is the amplitude of the held tone divided by the input peak. It is the
 gain Cc/(Cc + Cx) of the coupling, with the opposite sense (a positive input

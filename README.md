@@ -61,7 +61,7 @@ Other figures of the same runs: the fitted gain error is +7.6 % at tt (the true 
 | switch on-resistance | see `doc/records/switch_ron.rst` | `make record-ron` |
 | comparator preamp gain | 6.13 (ff_hot) to 9.78 (ss_cold), node capacitance 85 to 91 fF | `make record-comparator` |
 
-Run times, one ngspice thread per run: the conversion deck takes 4 to 5 minutes at 5 MS/s, the comparator deck about 3 s, and one offset sample about 70 s, over the 30 s aimed at. On 8 cores, one whole `.ci/run` on a clean clone with an empty HOME took 7 min 55 s, of which the specification rows of `signoff run signoff/sar_adc.toml` took 462 s.
+Run times, one ngspice thread per run: the conversion deck takes 4 to 5 minutes at 5 MS/s, the comparator deck about 3 s, and one offset sample about 70 s, over the 30 s aimed at. On 8 cores, one whole `.ci/run` on a clean clone with an empty HOME took 7 min 43 s, of which the specification rows of `signoff run signoff/sar_adc.toml` took 449 s.
 
 ## Running it
 
