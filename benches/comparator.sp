@@ -12,18 +12,10 @@ comparator resolve time on 0.8 mV after a large opposite decision
 .csparam edge={edge}
 .csparam tstop={tstop}
 
-* Supplies
-vdd vdd 0 {vdd}
+.include $ROOT/benches/sources.inc
+
+* Comparator supply meter
 vcomparator vdd vdd_comparator 0
-
-* Comparator-side common mode
-vcmc_src vcmc_s 0 1.0
-rcmc_s vcmc_s vcmc 100
-ccmc_b vcmc 0 10n
-
-* Bias current into the pin
-ibias_src 0 ibias 10u
-rbias_s ibias 0 1meg
 
 * Bottom-plate differential
 * The nodes float from 2 tc. Each step follows a clk_cmp fall by 200 ps, as a DAC update would,

@@ -7,28 +7,7 @@ sar_adc input-referred offset of the coupling block and comparator
 .csparam half={vdd/2}
 .include $ROOT/cells/sar_core.spice
 
-* Supplies and references
-vdd vdd 0 {vdd}
-vrefp_src vrefp_s 0 1.4
-rrefp_s vrefp_s vrefp_b 10
-crefp_b vrefp_b 0 100n
-lrefp vrefp_b vrefp_l 1n
-rrefp_l vrefp_l vrefp 0.5
-vrefn_src vrefn_s 0 0.4
-rrefn_s vrefn_s vrefn_b 10
-crefn_b vrefn_b 0 100n
-lrefn vrefn_b vrefn_l 1n
-rrefn_l vrefn_l vrefn 0.5
-vcm_src vcm_s 0 0.9
-rcm_s vcm_s vcm_b 10
-ccm_b vcm_b 0 100n
-lcm vcm_b vcm_l 1n
-rcm_l vcm_l vcm 0.5
-vcmc_src vcmc_s 0 1.0
-rcmc_s vcmc_s vcmc 100
-ccmc_b vcmc 0 10n
-ibias_src 0 ibias 10u
-rbias_s ibias 0 1meg
+.include $ROOT/benches/sources.inc
 
 * Held differential input
 vinp_src vinp_s 0 {0.9 + vdiff/2}
