@@ -6,7 +6,8 @@ BUILD := $(ROOT)/build
 COSIM := $(BUILD)/rtl/sar_ctrl_cosim.so
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim convert test check signoff clean records record-sampler record-cdac record-ron record-comparator
+.PHONY: all cosim layout plots convert test check signoff clean records record-sampler record-cdac \
+	record-ron record-comparator record-leakage record-crossings record-transfer record-diagnostic
 
 all: cosim
 
@@ -20,6 +21,20 @@ $(COSIM): rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.v
 
 cosim: $(COSIM)
 
+# Draw the comparator
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+$(BUILD)/layout/comparator.gds: layout/comparator.tcl
+	$(MAGIC) layout/comparator.tcl < /dev/null
+	test -f $@
+
+layout: $(BUILD)/layout/comparator.gds
+
+# Plot the drawn comparator for the documents
+doc/comparator_layout.png: $(BUILD)/layout/comparator.gds layout/plot_comparator.py
+	$(PYTHON_EXE) layout/plot_comparator.py
+
+plots: doc/comparator_layout.png
+
 # Convert the eight held inputs at typical
 convert: $(COSIM)
 	signoff sim signoff/sar_adc.toml convert --corner tt
@@ -31,7 +46,7 @@ test:
 	tclsh tests/all.tcl
 
 # Run every sign-off configuration
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

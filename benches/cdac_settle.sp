@@ -19,25 +19,7 @@ dac half settling
 .param t_end={t_ret_dn+hold*tclk}
 .csparam t_stop={t_end+tclk}
 
-* Supply
-vsupply vdd 0 {vdd}
-
-* Reference and common-mode networks
-vrefp_src refp_src 0 1.4
-rrefp_board refp_src refp_board 10
-crefp_board refp_board 0 100n
-lrefp refp_board refp_l 1n
-rrefp_pin refp_l vrefp 0.5
-vrefn_src refn_src 0 0.4
-rrefn_board refn_src refn_board 10
-crefn_board refn_board 0 100n
-lrefn refn_board refn_l 1n
-rrefn_pin refn_l vrefn 0.5
-vvcm_src vcm_src 0 0.9
-rvcm_board vcm_src vcm_board 10
-cvcm_board vcm_board 0 100n
-lvcm vcm_board vcm_l 1n
-rvcm_pin vcm_l vcm 0.5
+.include $ROOT/benches/sources.inc
 
 * Control sources
 vrst_in rst_in 0 pwl(0 {vdd} {t_rst_off} {vdd} {t_rst_off+edge} 0 {t_rst_on} 0 {t_rst_on+edge} {vdd}
@@ -64,6 +46,8 @@ vload_hold load_hold 0 0.9
 cload top load_hold 0.6p
 
 * Array capacitance at this corner
+* The cell has no pin that reaches its array alone, so a kit MIM of the same unit size and
+* count is ramped beside it.
 vunit_ramp unit_ramp 0 pwl(0 0 1n 1)
 xunit_ref unit_ramp 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=512 m=512
 

@@ -1,18 +1,17 @@
 comparator operating point, preamp gain and node capacitance
 
-vdd vdd 0 {vdd}
-vcmc_src vcmc_s 0 1.0
-rcmc vcmc_s vcmc 100
-ccmc vcmc 0 10n
-ibias_src 0 ibias 10u
-rbias ibias 0 1meg
+.include $ROOT/benches/sources.inc
 
 * Float the nodes and hold the latch in reset
 vph ph1e_b 0 {vdd}
 vclk clk_cmp 0 0
+
+* Drive the nodes at the comparator common mode
+* Ideal sources set both nodes directly, because the AC current into them gives the node
+* capacitance.
 vp cmpp cm dc 0 ac 0.5
 vn cm cmpn dc 0 ac 0.5
-vcm cm 0 1.0
+vnode cm 0 1.0
 x1 cmpp cmpn vcmc ph1e_b clk_cmp ibias outp outn vdd 0 comparator
 
 .control
@@ -21,10 +20,17 @@ let supply_ua = -i(vdd)*1e6
 let preamp_out_v = v(x1.amp_p)
 let tail_vds = v(x1.tail)
 let tail_margin_v = v(x1.tail) - @m.x1.xtail.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_ua = @m.x1.xtail.msky130_fd_pr__nfet_01v8[id]*1e6
+
+* Take each load from its drop at half the tail current
+* The dummies and the neutralizing devices carry no current, so each load carries half the tail.
+let load_kohm = (vdd - v(x1.amp_p))/(tail_ua/2)*1e3
 echo "supply_ua = $&supply_ua"
 echo "preamp_out_v = $&preamp_out_v"
 echo "tail_vds_v = $&tail_vds"
 echo "tail_margin_v = $&tail_margin_v"
+echo "tail_ua = $&tail_ua"
+echo "load_kohm = $&load_kohm"
 
 * Take gain and node capacitance at 1 MHz
 ac lin 1 1e6 1e6

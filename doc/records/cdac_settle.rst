@@ -21,7 +21,8 @@ the vcm pmos gate. With the switches and the reset gate a half holds 200 transis
 Testbench
 ---------
 
-``benches/cdac_settle.sp`` feeds vrefp (1.4 V), vrefn (0.4 V) and vcm (0.9 V) each from
+``benches/cdac_settle.sp`` instantiates the ``cdac_half`` cell and takes its sources from
+``benches/sources.inc``, so vrefp (1.4 V), vrefn (0.4 V) and vcm (0.9 V) each come from
 an ideal source through 10 Ω to a 100 nF board capacitor, then 1 nH and 0.5 Ω to the
 pin. Controls come from 0-to-vdd sources with 100 ps edges through kit buffers. The top
 plate is loaded by 0.6 pF to a node held at 0.9 V, standing for the coupling-capacitor
@@ -52,8 +53,10 @@ The bench is a recorded run and has no sign-off row. It is listed in
    make record-cdac
 
 which runs ``signoff sim benches/records.toml cdac_settle --corner C`` at tt, ss_cold
-and ss_hot. Each corner takes 1.2 to 1.8 minutes on one
-thread. ff_hot was not run, because the switches are fastest there.
+and ss_hot. The figures below come from that command, with
+``--out build/scratch/bench/cdac_settle.C`` added. The runs took 90 s (tt), 78 s
+(ss_cold) and 68 s (ss_hot) of one thread. ff_hot was not run, because the switches
+are fastest there. The crossings are in the crossings record.
 
 Results
 -------
@@ -61,27 +64,28 @@ Results
 =========================  ==============================  =======  =======  =======
 Figure                     Meaning                         tt       ss_cold  ss_hot
 =========================  ==============================  =======  =======  =======
-``settle_msb_lsb``         up8 trial, after one clock      0.0000   0.0110   0.0037
-``settle_return_lsb``      up8 back to vcm, up7 trial      0.0013   0.0012   0.0135
-``settle_msb_dn_lsb``      dn8 trial, after one clock      0.0017   0.0058   0.0077
-``settle_return_dn_lsb``   dn8 back to vcm, dn7 trial      0.0011   0.0073   0.0156
-``top_lsb_uv``             one input LSB at the top (µV)   786      817      817
-``step_dn_mv``             settled dn8 step at the top     −201.4   −209.3   −209.1
+``settle_msb_lsb``         up8 trial, after one clock      0.0025   0.0110   0.0024
+``settle_return_lsb``      up8 back to vcm, up7 trial      0.0063   0.0000   0.0061
+``settle_msb_dn_lsb``      dn8 trial, after one clock      0.0013   0.0046   0.0044
+``settle_return_dn_lsb``   dn8 back to vcm, dn7 trial      0.0013   0.0068   0.0065
+``top_lsb_uv``             one input LSB at the top (µV)   791      821      821
+``step_dn_mv``             settled dn8 step at the top     −202.5   −210.3   −210.2
 ``c_dac_pf``               C_DAC, 512 units                2.789    3.478    3.478
-``c_top_pf``               C_top with the 0.6 pF load      3.463    4.157    4.160
-``c_par_ff``               top-node parasitic of the cell  74.2     78.7     81.7
+``c_top_pf``               C_top with the 0.6 pF load      3.444    4.137    4.138
+``c_par_ff``               top-node parasitic of the cell  55.2     58.2     59.6
 =========================  ==============================  =======  =======  =======
 
 Every residue is below 0.02 LSB against the 0.1 LSB target, so the settling term of
-the error budget holds with margin at all three corners. Residues this small are at the
-resolution of the run. With the default tolerance the ss_hot MSB residue read 0.002 LSB
-instead of 0.013 LSB, so the deck sets ``reltol=1e-4`` and figures below about
-0.02 LSB should be read as "settled". Part of what remains is the slow recovery of the
-100 nF board capacitors (a time constant of 1 µs behind 10 Ω), which the ten-clock hold
-does not fully see.
+the error budget holds with margin at all three corners. Residues this small are at
+the resolution of the run. The top-plate levels are carried between the two runs with
+about 1 µV of resolution (0.0012 LSB), so the residues come in steps of that size, and
+figures below about 0.02 LSB should be read as "settled". The deck sets
+``reltol=1e-4`` because the default tolerance hid part of the residue in an earlier
+run. Part of what remains is the slow recovery of the 100 nF board capacitors (a time
+constant of 1 µs behind 10 Ω), which the ten-clock hold does not fully see.
 
 The high capacitor corner raises C_DAC by 25 % (6.79 fF a unit against 5.45 fF). The
-top-node parasitic of the cell is 74 fF to 82 fF. About 15 fF of it is the estimated
+top-node parasitic of the cell is 55 fF to 60 fF. About 15 fF of it is the estimated
 top-plate route and most of the rest is the junction and overlap capacitance of the
-top-plate reset gate (LVT 40/80 µm). It counts towards the gain loss
-(Cpt + Cb + Cc‖Cx)/C_DAC, 2.7 % of C_DAC at tt on its own.
+fingered top-plate reset gate (LVT 40/80 µm). It counts towards the gain loss
+(Cpt + Cb + Cc‖Cx)/C_DAC, 2.0 % of C_DAC at tt on its own.

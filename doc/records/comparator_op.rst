@@ -3,11 +3,12 @@ Comparator operating point
 
 This record gives the quiescent figures of the ``comparator`` cell at the four
 corners: the preamp gain, the preamp output level that the StrongARM inputs see, the
-headroom of the mirror tail and the capacitance of each comparator node. The testbench
-``benches/comparator_op.sp`` feeds vcmc (1.0 V through 100 ohm to 10 nF) and the bias
-current (10 uA with 1 Mohm in parallel) as the converter bench does, holds both
-comparator nodes at 1.0 V from ideal sources, keeps the node switches open and the
-latch in reset, and runs an operating point and one AC point at 1 MHz.
+tail current and headroom, the load resistance and the capacitance of each comparator
+node. The testbench ``benches/comparator_op.sp`` instantiates the cell and takes vcmc
+(1.0 V through 100 ohm to 10 nF) and the bias current (10 uA with 1 Mohm in parallel)
+from ``benches/sources.inc``. It holds both comparator nodes at 1.0 V from ideal
+sources, keeps the node switches open and the latch in reset, and runs an operating
+point and one AC point at 1 MHz.
 
 Running it
 ----------
@@ -17,9 +18,10 @@ Running it
    make record-comparator
 
 The target runs ``signoff sim benches/records.toml comparator_op --corner C
---schematic`` at tt, ss_cold, ss_hot and ff_hot. The schematic flag is needed
-because the deck reads the tail transistor's saturation voltage by its instance name.
-Each corner takes about two seconds.
+--schematic`` at tt, ss_cold, ss_hot and ff_hot. The figures below come from that
+command, with ``--out build/scratch/bench/comparator_op.C`` added. The schematic flag
+is needed because the deck reads the tail transistor's saturation voltage and current
+by its instance name. Each corner takes about two seconds.
 
 Results
 -------
@@ -27,22 +29,32 @@ Results
 =========================  ========  =======  =======  =======  ======
 Figure                     Unit      tt       ss_cold  ss_hot   ff_hot
 =========================  ========  =======  =======  =======  ======
-``preamp_gain``            V/V       7.94     9.78     7.91     6.13
-``preamp_out_v``           V         1.371    1.142    1.096    1.590
-``tail_vds_v``             V         0.415    0.356    0.437    0.485
-``tail_margin_v``          V         0.282    0.247    0.265    0.317
-``node_cap_ff``            fF        87.4     91.5     86.2     84.6
-``supply_ua``              uA        50.8     39.7     46.8     96.0
+``preamp_gain``            V/V       7.45     9.01     7.42     5.81
+``preamp_out_v``           V         1.404    1.189    1.138    1.615
+``tail_vds_v``             V         0.417    0.358    0.440    0.487
+``tail_margin_v``          V         0.285    0.250    0.268    0.321
+``tail_ua``                uA        35.8     35.5     36.5     36.2
+``load_kohm``              kohm      22.1     24.3     26.5     20.2
+``node_cap_ff``            fF        86.7     90.4     85.4     84.1
+``supply_ua``              uA        47.8     35.7     43.7     93.8
 =========================  ========  =======  =======  =======  ======
 
 ``tail_margin_v`` is the tail's drain-source voltage less its saturation voltage.
-``node_cap_ff`` is taken from the AC current of a differential drive, with the node
-switch included. ``supply_ua`` is the current from vdd with the latch in reset.
+``load_kohm`` is the drop across one load divided by half the tail current, since the
+dummies and the neutralizing devices carry none. ``node_cap_ff`` is taken from the AC
+current of a differential drive, with the node switch included. ``supply_ua`` is the
+current from vdd with the latch in reset.
 
-The gain stays at 6 or more at every corner, and the tail keeps 0.25 V of margin at
-ss_cold, where the supply is lowest. The preamp output falls to 1.10 V at ss_hot,
-below the 1.2 V that the plan gave for the StrongARM inputs, because the load drop
-was set for gain at ff_hot. The resolve row still holds there with 0.47 ns.
+The tail keeps 0.25 V of margin at ss_cold, where the supply is lowest. The preamp
+output falls to 1.14 V at ss_hot, below the 1.2 V budgeted for the StrongARM
+inputs, because the load drop was set for gain at ff_hot.
+
+The gain misses its target of 6 at ff_hot with 5.81. The tail carries 36 uA at every
+corner, against the 40 uA planned from four times the 10 uA reference, and the
+segmented load (four ``res_high_po_1p41`` segments a side) reads 20.2 kohm at ff_hot.
+The cell before its layout rework, with one ``res_high_po`` of w 1, l 67 a side and
+unfingered devices, gave 6.13 there. A longer load segment or a tail scaled to the
+measured mirror ratio would restore the margin.
 
 Not covered
 -----------
