@@ -70,7 +70,31 @@ record-ron:
 record-comparator:
 	for corner in tt ss_cold ss_hot ff_hot; do $(RECORD) comparator_op --corner $$corner --schematic || exit 1; done
 
-records: record-sampler record-cdac record-ron record-comparator
+record-leakage: layout
+	$(RECORD) leakage --corner ff_low_hot
+
+CROSSINGS := ff_low_hot ss_high_cold ss_lowrc_hot ff_highrc_cold
+
+record-crossings: $(COSIM) layout
+	for corner in $(CROSSINGS); do \
+		$(RECORD) switch_ron --corner $$corner || exit 1; \
+		$(RECORD) cdac_settle --corner $$corner || exit 1; \
+		$(RECORD) comparator_op --corner $$corner --schematic || exit 1; \
+		$(RECORD) comparator --corner $$corner || exit 1; \
+		$(RECORD) transfer --corner $$corner || exit 1; \
+	done
+
+record-transfer: $(COSIM) layout
+	for corner in tt ss_cold ss_hot ff_hot; do $(RECORD) transfer --corner $$corner || exit 1; done
+
+# Write the bow search decks from the cells, then run them at typical
+record-diagnostic: $(COSIM) layout
+	tclsh tcl/diagnostic.tcl
+	$(RECORD) transfer_linear --corner tt
+	$(RECORD) transfer_ideal_ph2 --corner tt
+
+records: record-sampler record-cdac record-ron record-comparator record-leakage record-transfer \
+	record-crossings record-diagnostic
 
 clean:
 	rm -rf $(BUILD)

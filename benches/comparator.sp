@@ -44,12 +44,13 @@ xcouple_n cmpn plate_n sky130_fd_pr__cap_mim_m3_1 w=17.17 l=17.17
 vph1e_b ph1e_b_s 0 pwl(0 0 {2*tc} 0 {2*tc + edge} {vdd})
 rph1e_b ph1e_b_s ph1e_b_r 50
 xph1e_b ph1e_b_r 0 0 vdd vdd ph1e_b sky130_fd_sc_hd__buf_2
+vconn conn_b 0 0
 vclk clk_s 0 pulse(0 {vdd} {4*tc} {edge} {edge} {tc - edge} {2*tc})
 rclk clk_s clk_r 50
 xclk clk_r 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
 
 * Comparator and its logic loads
-xcompare cmpp cmpn vcmc ph1e_b clk_cmp ibias outp outn vdd_comparator 0 comparator
+xcompare cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd_comparator 0 comparator
 xload_p outp 0 0 vdd vdd outp_load sky130_fd_sc_hd__buf_2
 xload_n outn 0 0 vdd vdd outn_load sky130_fd_sc_hd__buf_2
 

@@ -4,6 +4,7 @@ comparator operating point, preamp gain and node capacitance
 
 * Float the nodes and hold the latch in reset
 vph ph1e_b 0 {vdd}
+vconn conn_b 0 0
 vclk clk_cmp 0 0
 
 * Drive the nodes at the comparator common mode
@@ -12,7 +13,7 @@ vclk clk_cmp 0 0
 vp cmpp cm dc 0 ac 0.5
 vn cm cmpn dc 0 ac 0.5
 vnode cm 0 1.0
-x1 cmpp cmpn vcmc ph1e_b clk_cmp ibias outp outn vdd 0 comparator
+x1 cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd 0 comparator
 
 .control
 op

@@ -38,7 +38,7 @@ xsample_ph2 vcm vcm vcm vcm vcmc vcmc 0 vdd vdd 0 vdd 0 sampler
 vs_sampler_ph2 xsample_ph2.bp vcm 5m
 
 * Comparator node switch
-xcompare cmp_node vcmc vcmc 0 0 ibias outp outn vdd 0 comparator
+xcompare cmp_node vcmc vcmc 0 vdd 0 ibias outp outn vdd 0 comparator
 vs_cmp_node cmp_node vcmc 5m
 
 .control

@@ -16,6 +16,11 @@ xrst_a rst vss vss vdd vdd rst_n sky130_fd_sc_hd__inv_2
 xrst_t rst_n vss vss vdd vdd rst_t sky130_fd_sc_hd__inv_4
 xrst_c rst_t vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_4
 xph1e_a ph1e vss vss vdd vdd ph1e_b sky130_fd_sc_hd__inv_2
+
+* Preamp connection
+* conn_b is low while ph1e is high or once the top reset has opened. It takes rst_b, the
+* last of the reset chain, so the preamp joins the nodes only after the top floats.
+xconn_a ph1e rst_b vss vss vdd vdd conn_b sky130_fd_sc_hd__nor2_1
 xclk_a clk_cmp vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xclk_t clk_n vss vss vdd vdd clk_t sky130_fd_sc_hd__inv_4
 
@@ -23,7 +28,7 @@ xclk_t clk_n vss vss vdd vdd clk_t sky130_fd_sc_hd__inv_4
 xsample vinp vinn dacp dacn cmpp cmpn ph1_t ph1_b ph2_t ph2_b vdd vss sampler
 
 * Comparator and its output buffer
-xcompare cmpp cmpn vcmc ph1e_b clk_t ibias outp outn vdd vss comparator
+xcompare cmpp cmpn vcmc ph1e_b conn_b clk_t ibias outp outn vdd vss comparator
 xcmp_buf outn vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xoutp_load outp vss vss vdd vdd outp_load sky130_fd_sc_hd__buf_2
 
@@ -36,11 +41,10 @@ xdacn dacn vrefp vrefn vcm rst_t rst_b dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 vdd vss cdac_half
 
 * Estimated wire loads
-* DAC tops run about 150 um to the sampler, comparator nodes about 30 um, phases about 200 um.
+* DAC tops run about 150 um to the sampler and phases about 200 um. The comparator nodes
+* are drawn with the comparator and come with its extracted netlist.
 cw_dacp dacp vss 20f
 cw_dacn dacn vss 20f
-cw_cmpp cmpp vss 4f
-cw_cmpn cmpn vss 4f
 cw_ph1 ph1_t vss 25f
 cw_ph1b ph1_b vss 25f
 cw_ph2 ph2_t vss 25f
@@ -48,5 +52,6 @@ cw_ph2b ph2_b vss 25f
 cw_rst rst_t vss 25f
 cw_rstb rst_b vss 25f
 cw_ph1e ph1e_b vss 10f
+cw_conn conn_b vss 10f
 cw_clk clk_t vss 10f
 .ends sar_core

@@ -16,9 +16,10 @@ set cells {}
 # outputs take the columns nearest their devices, with a clear column between
 # them, and nets whose spans never overlap share a column. The latch tail node
 # and the set nets have no column, since one track joins their pins.
-set trunks [dict create tail 0 clk_cmp 0 common "" set_p "" set_n "" ring ""]
+set trunks [dict create tail 0 clk_cmp 0 conn_b 0 common "" set_p "" set_n "" ring ""]
 foreach {left right x} {
-    cmpp cmpn 1.89
+    cmpp cmpn 1.0
+    gate_p gate_n 1.89
     amp_p amp_n 3.78  drain_p drain_n 3.78  outp outn 3.9
     latch_p latch_n 5.2  vcmc ph1e_b 5.2
     ibias {} 6.0
@@ -143,11 +144,16 @@ proc tie {net x y} {
 puts "comparator: drawing the node switches"
 
 # Node switches, on top
+# The reset switches share one diffusion in the middle. The switches to the
+# preamp gates stand on either side, each with its node strip inward.
+set plvt sky130_fd_pr__pfet_01v8_lvt
 set ring_top -0.5
 set top [expr {$ring_top - 0.5}]
-set top [row $top [list [list sky130_fd_pr__pfet_01v8_lvt 4 0.35 4 0 \
-    {vcmc cmpp vcmc cmpn vcmc} {ph1e_b ph1e_b ph1e_b ph1e_b}]] \
-    {vcmc {cmpp cmpn}} {ph1e_b}]
+set top [row $top [list \
+    [list $plvt 4 0.35 1 -2.4 {gate_p cmpp} conn_b] \
+    [list $plvt 4 0.35 4 0 {vcmc cmpp vcmc cmpn vcmc} {ph1e_b ph1e_b ph1e_b ph1e_b}] \
+    [list $plvt 4 0.35 1 2.4 {cmpn gate_n} conn_b]] \
+    {vcmc {cmpp cmpn} {gate_p gate_n}} {ph1e_b conn_b}]
 set ring_bottom [expr {$top + 0.3}]
 ring -10.2 $ring_bottom 10.2 $ring_top nwell
 tie vdd 9.0 $ring_top
@@ -209,22 +215,22 @@ set lvt sky130_fd_pr__nfet_01v8_lvt
 set ring_top [expr {$ring_bottom - 1.5}]
 set top [expr {$ring_top - 0.5}]
 set top [row $top [list \
-    [list $nfet 6 0.15 1 -2.6 {amp_p amp_p} cmpp] \
-    [list $nfet 6 0.15 1 -1.2 {amp_p amp_p} cmpp] \
-    [list $nfet 6 0.15 1 1.2 {amp_n amp_n} cmpn] \
-    [list $nfet 6 0.15 1 2.6 {amp_n amp_n} cmpn]] \
-    {{amp_p amp_n}} {{cmpp cmpn}}]
+    [list $nfet 6 0.15 1 -2.6 {amp_p amp_p} gate_p] \
+    [list $nfet 6 0.15 1 -1.2 {amp_p amp_p} gate_p] \
+    [list $nfet 6 0.15 1 1.2 {amp_n amp_n} gate_n] \
+    [list $nfet 6 0.15 1 2.6 {amp_n amp_n} gate_n]] \
+    {{amp_p amp_n}} {{gate_p gate_n}}]
 
 # Preamp pair, common centroid
-# Rows of dummy A A B B dummy over dummy B B A A dummy, A being the cmpp device.
+# Rows of dummy A A B B dummy over dummy B B A A dummy, A being the gate_p device.
 # Each pair of fingers shares one drain strip, so that each output carries two
 # strips in all, and the dummies sit between a tail strip and vss.
 set top [row $top [list [list $lvt 6 0.6 6 0 \
-    {ring tail amp_n tail amp_p tail ring} {ring cmpp cmpp cmpn cmpn ring}]] \
-    {amp_n {} amp_p {} tail ring} {cmpp cmpn ring}]
+    {ring tail amp_n tail amp_p tail ring} {ring gate_p gate_p gate_n gate_n ring}]] \
+    {amp_n {} amp_p {} tail ring} {gate_p gate_n ring}]
 set top [row $top [list [list $lvt 6 0.6 6 0 \
-    {ring tail amp_p tail amp_n tail ring} {ring cmpn cmpn cmpp cmpp ring}]] \
-    {amp_p {} amp_n {} tail ring} {cmpn cmpp ring}]
+    {ring tail amp_p tail amp_n tail ring} {ring gate_n gate_n gate_p gate_p ring}]] \
+    {amp_p {} amp_n {} tail ring} {gate_n gate_p ring}]
 
 # Tail mirror, the reference in the middle
 set top [row $top [list [list $nfet 2 1 12 0 \
@@ -361,6 +367,14 @@ dict for {net points} $segments {
         }
         set x1 [expr {min([lindex $xs 0], $trunk) - 0.2}]
         set x2 [expr {max([lindex $xs end], $trunk) + 0.2}]
+
+        # Run the switch row tracks over both halves alike
+        # An edge of ph1e_b that reaches cmpp and cmpn unequally leaves a
+        # differential step on the floating nodes, about 2 mV per fF of imbalance.
+        if {$net in {vcmc ph1e_b}} {
+            set x1 [expr {min($x1, -$x2)}]
+            set x2 [expr {-$x1}]
+        }
         rect m2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
         lappend vias [list 2 $trunk $y]
         dict lappend spans $net $y
@@ -368,7 +382,7 @@ dict for {net points} $segments {
 }
 
 # Trunks on metal3, labelled with their net
-set ports {cmpp cmpn vcmc ph1e_b clk_cmp ibias outp outn vdd vss}
+set ports {cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd vss}
 dict for {net ys} $spans {
     set x [dict get $trunks $net]
     set ys [lsort -real $ys]
