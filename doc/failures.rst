@@ -109,3 +109,65 @@ its 40 um pmos (about 0.12 pF) fades as the top falls toward the pmos threshold.
 
 Fix: the ph2 gate is LVT 2/4 um, 6.1 kohm at ss_cold. The error at tt fell to
 0.58 LSB, and the gain error from 15 % to 7.6 %, inside the 8 % budget.
+
+Codes remembered the previous sample
+------------------------------------
+
+A review converted inputs after a full-scale sample of the other sign, and the codes at
+ss_cold moved by 1.1 to 1.3 LSB toward the previous input. When ph1 closes, each Cc
+input plate jumps from the last DAC level to the new input, so node X is kicked by up
+to α·1.8 V differential and must recover through the ph1e switch within the
+acquisition. The 4 µm switch, 3.7 kohm at ss_cold, left X about 13 mV apart at the end
+of tracking. The eight inputs of the conversion row rise in small steps and hid this.
+The ``memory`` bench, which converts each target after a small step and after a
+full-scale step, gives 3.16 LSB with the 4 µm switch.
+
+Fix: the ph1e switches are LVT 8/0.35 µm in two fingers, 1.8 kohm at ss_cold. The
+``memory`` bench now gives a few thousandths of an LSB, and its project row (at most
+0.5 LSB at ss_cold and ss_hot) runs in every ``signoff run``.
+
+Transfer bowed by the comparator input charge
+---------------------------------------------
+
+Over ±0.9 V the transfer at tt bowed by 0.77 LSB after a best-fit line, against
+0.25 LSB. Two diagnostic runs of the same transfer deck located it: with the
+comparator fed by ideal copies of its nodes, which see a linear 87 fF instead, the bow
+fell to 0.09 LSB, and with the ph2 gates replaced by ideal switches it stayed at
+0.69 LSB. At the top reset's release node X sits up to 0.39 V away from vcmc, where the
+preamp pair is fully steered and its gate charge is far from linear. That charge is
+frozen into the DAC top, and it does not return when X comes back to vcmc.
+
+Fix: two LVT switches part the preamp gates from the nodes from the end of tracking
+until the top reset has opened (``conn_b``, from a NOR of ph1e and rst_b). The gates
+float at vcmc meanwhile and are back at vcmc when the search balances, so their charge
+cancels. The bow at tt fell to below 0.1 LSB, and the gain error by about 2 %.
+
+Drawn comparator repeated its last decision
+-------------------------------------------
+
+The first drawn comparator passed DRC and LVS, but after extraction it repeated its
+previous decision. At ss_hot a 0.8 mV step after a 30 mV step of the other sign took
+7.97 ns and gave one sign error. Each preamp output carried about 30 fF of wiring,
+because the metal3 trunks ran outside the guard rings and the loads ended at their far
+side, so the preamp had not recovered when the latch fired. With lighter outputs,
+0.2 fF of imbalance on a latch or drain node still decided the sign, and the ph1e_b
+track coupled 0.014 fF more into one node than the other, which is a step of about
+30 µV at X each time the nodes are released.
+
+Fix: the layout was redrawn with mirrored columns beside the devices, a cross-quad
+input pair, mirror-image load chains, one row for each half of the latch, supplies tied
+to both sides of each guard ring, and control tracks of equal length on both sides of
+the centre line. The extracted resolve time is 0.95 ns to 1.16 ns with no sign error.
+
+Leakage at ff, 1.62 V, 125 °C
+-----------------------------
+
+At this crossing the LVT PMOS devices on the floating DAC top, on node X and at the
+sampler input are off by only 0.2 V to 0.3 V of gate drive. The leakage record gives
+a drift of 22 LSB over one conversion on its static measure with the top at 1.4 V,
+against 0.25 LSB, and a conversion stays undisturbed only for inputs within about
+±0.62 V differential there. The sign-off corner ff_hot, at 1.98 V, shows none of this.
+
+Fix: not made. A gate overdrive of about 0.3 V on the off PMOS gates during conversion,
+or a gate-boosted NMOS top reset, can cure it. The crossing is listed in
+``signoff/pending`` with its figure.

@@ -35,7 +35,7 @@ Figure                     Unit      tt       ss_cold  ss_hot   ff_hot
 ``tail_margin_v``          V         0.285    0.250    0.268    0.321
 ``tail_ua``                uA        35.8     35.5     36.5     36.2
 ``load_kohm``              kohm      22.1     24.3     26.5     20.2
-``node_cap_ff``            fF        86.7     90.4     85.4     84.1
+``node_cap_ff``            fF        102.7    105.8    102.2    100.1
 ``supply_ua``              uA        47.8     35.7     43.7     93.8
 =========================  ========  =======  =======  =======  ======
 
@@ -44,6 +44,12 @@ Figure                     Unit      tt       ss_cold  ss_hot   ff_hot
 dummies and the neutralizing devices carry none. ``node_cap_ff`` is taken from the AC
 current of a differential drive, with the node switch included. ``supply_ua`` is the
 current from vdd with the latch in reset.
+
+The node capacitance above is with the preamp joined to the nodes (``conn_b`` low), as
+in the decisions. The preamp connection switches added for the transfer bow raised it
+from 84 to 90 fF to 100 to 106 fF, just over the 100 fF of the offset budget, so alpha
+falls to about 0.86 at the high MIM corner and 0.83 at the low one. The figures of
+this table come from ``make record-comparator`` after that change.
 
 The tail keeps 0.25 V of margin at ss_cold, where the supply is lowest. The preamp
 output falls to 1.14 V at ss_hot, below the 1.2 V budgeted for the StrongARM

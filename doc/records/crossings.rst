@@ -19,15 +19,17 @@ Corner              Process  vdd     Temp     R     C     Exposes
 Running the benches
 -------------------
 
-Each figure below comes from one command of the form::
+You run every bench at every crossing with ``make record-crossings``. Each figure below
+comes from one command of the form::
 
-   signoff sim benches/records.toml BENCH --corner CORNER --out build/scratch/bench/BENCH.CORNER
+   signoff sim benches/records.toml BENCH --corner CORNER
 
 with BENCH one of ``switch_ron``, ``cdac_settle``, ``comparator_op`` (with
-``--schematic``) and ``comparator``. ``comparator`` is the sign-off deck
-``benches/comparator.sp`` on the schematic, listed again in ``benches/records.toml`` so
-that it runs at these corners. ``cdac_settle`` took 1.4 to 2.1 minutes a corner and
-the others a few seconds. The leakage run at ``ff_low_hot`` has its own record.
+``--schematic``), ``comparator`` and ``transfer``. ``comparator`` is the sign-off deck
+``benches/comparator.sp``, listed again in ``benches/records.toml`` so that it runs at
+these corners on the drawn comparator. ``cdac_settle`` took 1.4 to 2.1 minutes a
+corner, ``transfer`` 6 to 10 minutes and the others a few seconds. The leakage run at
+``ff_low_hot`` has its own record.
 
 Switch on-resistance
 --------------------
@@ -94,14 +96,30 @@ Figure                 ff_low_hot  ss_high_cold  ss_lowrc_hot  ff_highrc_cold  B
 ``tail_margin_v``      0.317       0.254         0.270         0.299
 ``tail_ua``            36.2        35.5          36.5          35.0
 ``load_kohm``          20.2        24.3          19.8          24.7
-``node_cap_ff``        85.4        88.5          84.6          89.2            at most 100
-``resolve_ns``         0.32        0.27          0.45          0.20            4.5 (limit 6)
-``alpha``              0.861       0.884         0.862         0.884           at least 0.85
+``node_cap_ff``        102.1       102.5         101.4         104.8           at most 100
+``resolve_ns``         0.69        0.62          1.01          0.44            4.5 (limit 6)
+``alpha``              0.825       0.861         0.826         0.858           at least 0.85
 ``sign_errors``        0           0             0             0
 =====================  ==========  ============  ============  ==============  ===============
 
-The comparator decides 0.7 mV at its nodes (0.8 mV at the plates) in under 0.5 ns at
-every crossing, and every decision is right.
+The comparator bench ran on the drawn comparator, extracted, after the preamp
+connection switches were added, and ``comparator_op`` on its schematic. The comparator
+decides 0.7 mV at its nodes (0.8 mV at the plates) in about 1 ns or less at every
+crossing, and every decision is right.
+
+Converter transfer
+------------------
+
+The full-range transfer of ``doc/records/transfer.rst`` ran at each crossing too
+(``benches/transfer.sp``, drawn comparator extracted).
+
+==================  ==========  ============  ============  ==============  ==========
+Figure              ff_low_hot  ss_high_cold  ss_lowrc_hot  ff_highrc_cold  Budget
+==================  ==========  ============  ============  ==============  ==========
+``bow_lsb``         0.300       0.032         0.043         0.089           0.25
+``gain_error_pct``  7.26        4.49          7.77          4.25            8
+==================  ==========  ============  ============  ==============  ==========
+
 
 What misses
 -----------
@@ -112,11 +130,15 @@ What misses
   feeds the latch term of the offset budget, which is divided by the gain.
 * Leakage at ``ff_low_hot``. The drift over one conversion with the top at 1.4 V is
   22 LSB on the static measure of the leakage record, against 0.25 LSB, and a
-  conversion is undisturbed only for inputs within ±0.62 V differential.
+  conversion is undisturbed only for inputs within ±0.62 V differential. In the
+  transfer it bends the two end points, so the bow there is 0.30 LSB.
+* Node capacitance and alpha. With the preamp connection switches the node
+  capacitance is 101 to 105 fF, over the 100 fF budget, and alpha is 0.83 at the low
+  MIM corner, below 0.85. The offset row, which includes both, is met.
 
 Not covered
 -----------
 
-The conversion row, the memory run and the sampler tone were not run at the
-crossings, so the gain error at ``ff_low_hot`` and the code error from leakage are not
-in this record.
+The conversion row and the memory run were not run at the crossings. The sampler tone
+ran at ``ff_low_hot`` only (``doc/records/sampler_tone.rst``). An over-range input
+arriving mid-conversion at ``ff_low_hot`` was not run.

@@ -69,8 +69,8 @@ The bench is a recorded run with no sign-off row. It is listed in
 
    signoff sim benches/records.toml leakage --corner ff_low_hot
 
-The figures below come from that command, with
-``--out build/scratch/bench/leakage.ff_low_hot`` added. The 63 transients took 4.2 minutes of one thread.
+or with ``make record-leakage``. The figures below come from that command, with the
+drawn comparator extracted. The 63 transients took about 4 minutes of one thread.
 
 Results at 1.4 V
 ----------------
@@ -80,12 +80,12 @@ Figures of the ``both`` case at a top level of 1.4 V, in input LSB:
 ===============  =======  ==========================================================
 Figure           Value    Node
 ===============  =======  ==========================================================
-``top_p_lsb``    −4.95    positive top, from 1.4 V (−9.67 mV)
-``top_n_lsb``    −1.31    negative top, from 0.4 V (−2.56 mV)
-``x_p_lsb``      −5.18    cmpp, from 0.57 V (−8.96 mV)
-``x_n_lsb``      −8.00    cmpn, from 1.43 V (−13.83 mV)
-``both_lsb``     2.82     error of the ``both`` case
-``alpha``        0.884
+``top_p_lsb``    −4.92    positive top, from 1.4 V (−9.61 mV)
+``top_n_lsb``    −1.29    negative top, from 0.4 V (−2.52 mV)
+``x_p_lsb``      −5.23    cmpp, from 0.57 V (−8.61 mV)
+``x_n_lsb``      −8.25    cmpn, from 1.43 V (−13.59 mV)
+``both_lsb``     3.03     error of the ``both`` case
+``alpha``        0.843
 ===============  =======  ==========================================================
 
 Errors of the separate cases and the undisturbed range:
@@ -93,11 +93,11 @@ Errors of the separate cases and the undisturbed range:
 ===================  =======  =====================================================
 Figure               Value    Meaning
 ===================  =======  =====================================================
-``top_case_lsb``     −4.84    tops at ±0.5 V from vcm, X at vcmc
-``node_case_lsb``    17.18    tops at vcm, X at vcmc ± 0.43 V
-``drift_lsb``        22.02    sum of the two magnitudes, against 0.25 LSB
-``max_top_level_v``  1.212    largest top level below 0.25 LSB
-``max_input_v``      0.623    the same as a differential input (± V)
+``top_case_lsb``     −4.83    tops at ±0.5 V from vcm, X at vcmc
+``node_case_lsb``    17.36    tops at vcm, X at vcmc ± 0.43 V
+``drift_lsb``        22.19    sum of the two magnitudes, against 0.25 LSB
+``max_top_level_v``  1.211    largest top level below 0.25 LSB
+``max_input_v``      0.622    the same as a differential input (± V)
 ===================  =======  =====================================================
 
 Drift at each swept level (``drift_lsb``, sum of the two cases):
@@ -105,7 +105,7 @@ Drift at each swept level (``drift_lsb``, sum of the two cases):
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
 Level (V)  1.15    1.20    1.225   1.25    1.275   1.30    1.35    1.40    1.50
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
-LSB        0.050   0.178   0.333   0.620   1.15    2.13    7.05    22.0    151
+LSB        0.051   0.181   0.338   0.630   1.17    2.15    7.12    22.2    152
 =========  ======  ======  ======  ======  ======  ======  ======  ======  ======
 
 Reading the results
@@ -121,16 +121,17 @@ Two paths dominate, and the drift nearly doubles for every 25 mV of level:
 * In the ``node`` case the positive top sits at vcm while its input pin is held at the
   level. The input PMOS of the sampler, with its gate at vdd and its source 0.22 V
   below it, lifts the top by 17.3 mV over the window at 1.4 V, and this is the largest
-  single term. cmpn, at 1.43 V, is pulled down by 13.8 mV through its ph1e PMOS, and
-  the negative top follows it by 2.6 mV through Cc.
+  single term. cmpn, at 1.43 V, is pulled down by 13.6 mV through its ph1e PMOS, and
+  the negative top follows it by about 2.5 mV through Cc.
 * In the ``top`` case the positive top at 1.4 V leaks toward vcm through the top-plate
   reset, whose PMOS has 0.22 V of gate margin (−9.6 mV).
 
 Both figures hold the peak state for the whole 166.7 ns. In a conversion the ``node``
 state lasts through the sign and MSB cycles and the top then moves toward the held
-input, so the code error is smaller than these figures. The conversion row at this
-crossing, with an over-range input arriving mid-conversion, gives the error in codes
-and was not run for this record.
+input, so the code error is smaller than these figures. The transfer record
+(``doc/records/transfer.rst``) converts inputs up to ±0.9 V at this crossing, and its
+two end points carry the leakage: the bow there is 0.30 LSB against 0.25 LSB at every
+other corner below 0.15 LSB. An over-range input arriving mid-conversion was not run.
 
 At levels up to 1.1 V both tops drift down by about 24 µV together, and the nodes X
 follow. This common drift cancels in the comparison.
