@@ -94,3 +94,18 @@ reset has opened. The gates float at vcmc meanwhile and are back at vcmc when th
 search balances, so their own charge cancels, and the comparator input capacitance is
 no longer part of the frozen top. The bow at tt fell from 0.772 to 0.095 LSB and the
 gain error from 7.56 % to 5.70 %.
+
+The diagnostic decks after the fix, from ``make record-diagnostic`` on the drawn
+comparator:
+
+==============================  ===========  ==================
+Run at tt, after the fix        ``bow_lsb``  ``gain_error_pct``
+==============================  ===========  ==================
+transfer                        0.095        5.70
+transfer_linear                 0.092        8.26
+transfer_ideal_ph2              0.039        5.05
+==============================  ===========  ==================
+
+What remains of the bow at tt is now mostly the channel of the ph2 gates, which stay
+on through the conversion. The linear deck keeps its 87 fF on the nodes while the top
+is frozen, so its gain error is that of the design before the fix.

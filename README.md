@@ -3,25 +3,25 @@
 `sar_adc` is a 10-bit, 5 MS/s fully differential successive-approximation ADC, hard IP on SKY130 (1.8 V devices) for the analog front end of a CMOS or CCD image sensor. The input is sampled on two MIM coupling capacitors that are kept apart from the sub-DAC, and the comparator decides the sign of the held input before the DAC moves. A 9-bit binary DAC per side then searches the magnitude with Vrefp or Vrefn, steered by that sign, so the array is one bit smaller than the resolution and no cycle is spent on the sign (signed successive approximation, after *Differential Capacitor-Coupled Successive Approximation ADC*, sections 3 and 4).
 
 ```
- vinp --TG(ph1)--+--||Cc||-- cmpp --+                          +--> cmp --> sar_ctrl (SystemVerilog)
- DAC+ top -TG(ph2)-+   PMOS(ph1e) to vcmc                     |        ph1 ph1e ph2 rst clk_cmp
+ vinp --TG(ph1)--+--||Cc||-- cmpp --PMOS(conn)--+              +--> cmp --> sar_ctrl (SystemVerilog)
+ DAC+ top -TG(ph2)-+   PMOS(ph1e) to vcmc        |              |        ph1 ph1e ph2 rst clk_cmp
                                     preamp -> StrongARM -> SR -+        up[8:0] dn[8:0]
- vinn --TG(ph1)--+--||Cc||-- cmpn --+                                   |
+ vinn --TG(ph1)--+--||Cc||-- cmpn --PMOS(conn)--+                       |
  DAC- top -TG(ph2)-+   PMOS(ph1e) to vcmc                               v
  cdac_half x2: 256..1 + dummy units, top reset to vcm (rst),        data[9:0], valid
  bottom plates to vrefp / vcm / vrefn (three-way, break-before-make)
 ```
 
-The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx), so `cmp` is taken from the comparator output that is high when cmpn > cmpp, meaning the held input is above the DAC level. The code is offset binary: 512 + m for a positive sign and 511 - m for a negative one.
+The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx), so `cmp` is taken from the comparator output that is high when cmpn > cmpp, meaning the held input is above the DAC level. The code is offset binary: 512 + m for a positive sign and 511 - m for a negative one. The preamp gates are parted from cmpp and cmpn from the end of tracking until the top reset has opened, so the nonlinear gate charge of the steered pair at the far excursion of the nodes is never frozen into the DAC top.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | `sampler` | `cells/sampler.spice` | LVT input gates on ph1, two 0.6 pF MIM coupling capacitors, LVT gates to the DAC tops on ph2 |
-| `comparator` | `cells/comparator.spice` | LVT node switches to vcmc on ph1e, LVT preamp with res_high_po loads and a mirror tail from ibias, StrongARM latch, output latch |
+| `comparator` | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | LVT node switches to vcmc on ph1e, LVT preamp connection switches on conn_b, LVT preamp with res_high_po_1p41 loads and a mirror tail from ibias, StrongARM latch, output latch; drawn in Magic with a cross-quad preamp pair and interdigitated loads (`doc/comparator_layout.png`) |
 | `cdac_half` | `cells/cdac_half.spice` | 9-bit binary MIM array plus dummy (512 units of 1.5 um), three-way bottom-plate switches with break-before-make drivers, LVT top-plate reset to vcm |
-| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, estimated wire loads |
+| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, a kit NOR for conn_b (ph1e or the opened top reset), estimated wire loads |
 | `sar_ctrl` | `rtl/sar_ctrl.sv` | frame counter, sign-first SAR register, phases, output register |
 
 ## Pins
@@ -39,29 +39,39 @@ The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors, estimated wire loads) and names the run that made it. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner.
+Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| convert_typical: error after best-fit offset and gain, eight held inputs, 5 MS/s | at most 1 LSB | 0.583 LSB | tt | `signoff run signoff/sar_adc.toml` |
-| convert: the same at every corner | at most 1 LSB | 0.583 LSB worst (ss_cold 0.405, ss_hot 0.0, ff_hot 0.583) | four corners | `signoff run signoff/sar_adc.toml` |
-| convert_10msps (stretch) | at most 1 LSB | 2.667 LSB worst, unmet (tt 1.333, ss_cold 2.667, ss_hot 1.25, ff_hot 0.583) | four corners | `signoff run signoff/sar_adc.toml` |
-| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.119 mW | tt | `signoff run signoff/sar_adc.toml` |
-| comparator_resolve: 0.8 mV decision after a large opposite one | at most 6 ns | 0.493 ns (ss_cold), 0.474 ns (ss_hot), on the schematic; the row names the extracted comparator, which is not drawn yet | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
-| offset_sigma: coupling block plus comparator, 30 seeds | at most 6 mV | 3.33 mV | tt | `signoff run signoff/sar_adc.toml` |
+| convert_typical: error after best-fit offset and gain, eight held inputs, 5 MS/s | at most 1 LSB | 0.000 LSB | tt | `signoff run signoff/sar_adc.toml` |
+| convert: the same at every corner | at most 1 LSB | 0.465 LSB worst (tt 0.000, ss_cold 0.465, ss_hot 0.000, ff_hot 0.393) | four corners | `signoff run signoff/sar_adc.toml` |
+| convert_10msps (stretch) | at most 1 LSB | 2.131 LSB worst, unmet (tt 2.131, ss_cold 0.583, ss_hot 1.405, ff_hot 0.785) | four corners | `signoff run signoff/sar_adc.toml` |
+| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.120 mW | tt | `signoff run signoff/sar_adc.toml` |
+| comparator_resolve: 0.8 mV decision after a large opposite one, extracted | at most 6 ns | 1.15 ns worst (ss_cold 1.03 and 1.15, ss_hot 0.94 and 1.03); the schematic gives 0.51 and 0.47 | ss_cold, ss_hot | `signoff run signoff/comparator.toml` and `signoff run signoff/sar_adc.toml` |
+| offset_sigma: coupling block plus comparator, 30 seeds | at most 6 mV | 4.04 mV with the extracted comparator; 2.58 mV with its schematic | tt | `signoff run signoff/sar_adc.toml`; `signoff sim signoff/sar_adc.toml offset --schematic` |
+| memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.006 LSB worst (ss_cold 0.003, ss_hot 0.006) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
 | dnl, missing_codes, sndr, agreement | | not built yet | | listed in `signoff/pending` |
 | logic_bench, logic_reset, flow rows | | not built yet | | listed in `signoff/pending` |
 
-Other figures of the same runs: the fitted gain error is +7.6 % at tt (the true full scale is Vref C_DAC/C_top, about 0.93 V), the offset is 0 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`).
+Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.0 % over the four corners (5.7 % at tt), the offset is at most 0.5 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The drawn comparator with its switches takes 2322 um2. The offset difference between the extracted and the schematic comparator was not traced to a device in these runs.
 
 | Recorded run | Figure | Run |
 |---|---|---|
-| sampler distortion, -1 dBFS tone at 1879/4096 of 5 MS/s | HD3 -87.6 dBc and SNDR 85.2 dB at tt; HD3 -62.2 dBc and SNDR 59.5 dB at ss_cold, above the -64 dBc budget limit | `make record-sampler` |
-| DAC half settling in one clock | at most 0.016 LSB of residue at tt, ss_cold and ss_hot | `make record-cdac` |
-| switch on-resistance | see `doc/records/switch_ron.rst` | `make record-ron` |
-| comparator preamp gain | 6.13 (ff_hot) to 9.78 (ss_cold), node capacitance 85 to 91 fF | `make record-comparator` |
+| full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V | `make record-transfer`, `make record-crossings` |
+| mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB | `signoff sim benches/records.toml convert --corner tt --samples 10` |
+| sampler distortion, -1 dBFS tone | TONE_FIGURE | `make record-sampler` |
+| leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB | `make record-leakage` |
+| DAC half settling in one clock | at most 0.011 LSB of residue at every corner and crossing run | `make record-cdac` |
+| switch on-resistance | ph1e switch 1.83 kohm at ss_cold; see `doc/records/switch_ron.rst` | `make record-ron` |
+| comparator preamp | gain 5.70 (low R) to 9.16, node capacitance 100 to 106 fF | `make record-comparator` |
 
-Run times, one ngspice thread per run: the conversion deck takes 4 to 5 minutes at 5 MS/s, the comparator deck about 3 s, and one offset sample about 70 s, over the 30 s aimed at. On 8 cores, one whole `.ci/run` on a clean clone with an empty HOME took 7 min 43 s, of which the specification rows of `signoff run signoff/sar_adc.toml` took 449 s.
+### Leakage at fast, hot and low supply
+
+At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest temperature that the specification allows) the LVT PMOS devices on the floating DAC top, on node X and at the sampler input leak, and a conversion is undisturbed only for differential inputs within +-0.62 V there. Beyond that, the end points of the transfer record move outward by about half an LSB at +-0.9 V. An input that changes during a conversion at this crossing was not run. At 1.98 V (the ff_hot corner) and at every slower corner the full range converts. This is not mended and is listed in `signoff/pending`.
+
+### Run times
+
+One ngspice thread per run. RUNTIME_FIGURES
 
 ## Running it
 
@@ -71,7 +81,7 @@ Two commands do everything:
 
 ```
 make convert   # build the control library, convert the eight held inputs at typical, print codes, error and power
-make check     # run the measurement tests, then signoff run on every configuration in signoff/
+make check     # run the measurement tests, draw the comparator, then signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs what is missing, builds from source and calls `make check`.
@@ -84,6 +94,11 @@ Recorded runs outside sign-off are make targets, each written up in `doc/records
 | `make record-cdac` | DAC half settling, tt, ss_cold, ss_hot | `doc/records/cdac_settle.rst` |
 | `make record-ron` | on-resistance of every switch, tt, ss_cold, ss_hot | `doc/records/switch_ron.rst` |
 | `make record-comparator` | comparator operating point, preamp gain, node capacitance, four corners | `doc/records/comparator_op.rst` |
+| `make record-transfer` | full-range transfer on the drawn comparator, four corners | `doc/records/transfer.rst` |
+| `make record-diagnostic` | the two bow-search decks, written from the cells by `tcl/diagnostic.tcl`, at tt | `doc/records/transfer.rst` |
+| `make record-leakage` | leakage of the floating nodes, ff, 1.62 V, 125 C | `doc/records/leakage.rst` |
+| `make record-crossings` | on-resistance, settling, comparator and transfer at the four crossings | `doc/records/crossings.rst` |
+| `signoff sim benches/records.toml convert --corner tt --samples 10` | the conversion row with 10 fixed mismatch seeds | `doc/records/mismatch.rst` |
 
 ## Open items
 
