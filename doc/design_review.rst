@@ -94,3 +94,68 @@ or run that covers the finding, and what it showed.
      - The conversion deck prints ``reset_wrong``, the count of phases out of the
        track state after reset (0 in every run so far). The Icarus reset test
        belongs to the logic bench.
+
+Review of the first whole converter
+-----------------------------------
+
+The first whole converter was reviewed against the specification by converting input
+sets other than the eight of the conversion row, at tt, ss_cold and two crossings.
+Its findings and the fixes made for them are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - After a full-scale sample the next code moved by 1.1 to 1.3 LSB at ss_cold,
+       because node X is kicked when the Cc plates jump from the previous DAC level
+       and recovers through a 3.7 kohm ph1e switch.
+     - high
+     - The ph1e switches are LVT 8/0.35 um, 1.8 kohm at ss_cold. An erase of the
+       plates before tracking does not work with this frame.
+     - The ``memory`` project row in ``signoff/sar_adc.toml`` (at most 0.5 LSB at
+       ss_cold and ss_hot) in every ``signoff run``, and
+       ``doc/records/memory.rst``. The 4 um switch gives 3.16 LSB on the same bench.
+   * - R12
+     - At ff, 1.62 V, 125 C the LVT PMOS on the floating top and on node X leak, and
+       full-scale codes move by about 1.5 LSB.
+     - high
+     - Not fixed. The crossing is listed in ``signoff/pending`` with its figure,
+       and the README states the input range that leaves a conversion undisturbed
+       there.
+     - ``make record-leakage`` (``doc/records/leakage.rst``), and the transfer at
+       ``ff_low_hot`` in ``doc/records/crossings.rst``.
+   * - R13
+     - Over +-0.9 V the transfer bowed by 1.2 LSB at tt.
+     - medium
+     - The diagnostic runs placed the bow at the comparator input: the steered
+       preamp pair's gate charge at the far excursion of node X was frozen into the
+       DAC top. Two LVT switches now part the preamp gates from the nodes between
+       the end of tracking and the opening of the top reset.
+     - ``make record-diagnostic`` and ``make record-transfer``, recorded in
+       ``doc/records/transfer.rst``, at every corner and crossing.
+   * - R14
+     - The gain error spread from 5.8 % to 9.8 % over corners, above the 8 % budget.
+     - medium
+     - The same switches take the comparator input capacitance off the joined top
+       while it is frozen, which removes about 2 % of gain loss.
+     - The ``gain_error_pct`` figure of the transfer record at every corner and
+       crossing (``doc/records/transfer.rst``).
+   * - R15
+     - HD3 was -62.2 dBc at ss_cold against -70 dBc.
+     - medium
+     - The tone bench now starts every sample from the previous sample's level on
+       the plates. See ``doc/records/sampler_tone.rst`` for the sizes and figures.
+     - ``make record-sampler`` at tt, ss_cold and ``ff_low_hot``.
+   * - R16
+     - The on-resistance bench held copies of the cells' devices, and every deck
+       repeated the source networks.
+     - low
+     - Benches instantiate the cells, and ``benches/sources.inc`` holds the source
+       networks for every deck.
+     - ``make record-ron``, rerun from the cells (``doc/records/switch_ron.rst``).

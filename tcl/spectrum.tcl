@@ -5,8 +5,8 @@ namespace eval spectrum {
     namespace export read_record read_header bin_power amplitude total_power fold sndr hd
 }
 
-# Read the samples of a record, one a line, taking the last column
-proc spectrum::read_record {path} {
+# Read the samples of a record, one a line, from one column (the last by default)
+proc spectrum::read_record {path {column end}} {
     if {![file isfile $path]} {
         error "spectrum: no record at $path"
     }
@@ -22,7 +22,7 @@ proc spectrum::read_record {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set value [lindex [regexp -all -inline {\S+} $line] end]
+        set value [lindex [regexp -all -inline {\S+} $line] $column]
         if {![string is double -strict $value] || [catch {expr {double($value)}} value]
                 || !(abs($value) < 1e300)} {
             error "spectrum: $path line $number is not a sample: $line"
@@ -145,7 +145,6 @@ proc spectrum::main {arguments} {
     }
 
     puts "reading $path"
-    set samples [read_record $path]
     set header [read_header $path]
     foreach key {tone_bin input_peak} {
         if {![dict exists $header $key]} {
@@ -153,12 +152,30 @@ proc spectrum::main {arguments} {
         }
     }
     set bin [expr {int([dict get $header tone_bin])}]
+
+    # Read the top difference and report what the loop left at node X
+    if {[dict exists $header columns]} {
+        set columns [dict get $header columns]
+        foreach name {top node} {
+            if {$name ni $columns} {
+                error "spectrum: $path has no '$name' column"
+            }
+        }
+        set samples [read_record $path [lsearch -exact $columns top]]
+        set largest 0.0
+        foreach x [read_record $path [lsearch -exact $columns node]] {
+            set largest [expr {max($largest, abs($x))}]
+        }
+        puts [format "node_mv = %.4f" [expr {1e3 * $largest}]]
+    } else {
+        set samples [read_record $path]
+    }
     puts "[llength $samples] samples, tone in bin $bin"
 
     puts [format "sndr_db = %.2f" [sndr $samples $bin]]
     puts [format "hd2_dbc = %.2f" [hd $samples $bin 2]]
     puts [format "hd3_dbc = %.2f" [hd $samples $bin 3]]
-    puts [format "alpha = %.4f" [expr {[amplitude $samples $bin] / [dict get $header input_peak]}]]
+    puts [format "gain = %.4f" [expr {[amplitude $samples $bin] / [dict get $header input_peak]}]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -91,6 +91,14 @@ test read-1.6 {NaN and Inf are refused} -body {
     spectrum::read_record $path
 } -returnCodes error -match glob -result {spectrum: * line 3 is not a sample: Inf}
 
+test read-1.7 {a column other than the last can be read} -body {
+    set channel [file tempfile path spectrum.txt]
+    puts $channel "# columns time top node\n0.0 0.5 0.001\n2e-7 -0.25 0.002"
+    close $channel
+    lappend records $path
+    list [spectrum::read_record $path 1] [spectrum::read_record $path 2]
+} -result {{0.5 -0.25} {0.001 0.002}}
+
 test fold-2.1 {harmonics of the converter tone fold as expected} -body {
     list [spectrum::fold 2 1879 4096] [spectrum::fold 3 1879 4096] [spectrum::fold 3 $tone $count]
 } -result {338 1541 383}

@@ -59,7 +59,7 @@ Other figures of the same runs: the fitted gain error of the conversion row is 4
 |---|---|---|
 | full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V | `make record-transfer`, `make record-crossings` |
 | mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB | `signoff sim benches/records.toml convert --corner tt --samples 10` |
-| sampler distortion, -1 dBFS tone | TONE_FIGURE | `make record-sampler` |
+| sampler distortion, -1 dBFS tone | see `doc/records/sampler_tone.rst` | `make record-sampler` |
 | leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB | `make record-leakage` |
 | DAC half settling in one clock | at most 0.011 LSB of residue at every corner and crossing run | `make record-cdac` |
 | switch on-resistance | ph1e switch 1.83 kohm at ss_cold; see `doc/records/switch_ron.rst` | `make record-ron` |
@@ -71,7 +71,7 @@ At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest tempe
 
 ### Run times
 
-One ngspice thread per run. RUNTIME_FIGURES
+One ngspice thread per run, measured in `signoff run signoff/sar_adc.toml -j 5` while other simulations shared the machine: one conversion deck at 5 MS/s took 4.7 to 5.5 minutes with the extracted comparator, one memory deck 4.6 to 5.9 minutes, one offset sample 44 to 47 s (the 30 s aimed at is not reached), and the whole run 18 minutes. `signoff run signoff/comparator.toml` takes about 12 s, and the Magic script about 1.5 s.
 
 ## Running it
 
