@@ -74,6 +74,7 @@ record-leakage: layout
 	$(RECORD) leakage --corner ff_low_hot
 
 CROSSINGS := ff_low_hot ss_high_cold ss_lowrc_hot ff_highrc_cold
+comma := ,
 
 record-crossings: $(COSIM) layout
 	for corner in $(CROSSINGS); do \
@@ -81,11 +82,14 @@ record-crossings: $(COSIM) layout
 		$(RECORD) cdac_settle --corner $$corner || exit 1; \
 		$(RECORD) comparator_op --corner $$corner --schematic || exit 1; \
 		$(RECORD) comparator --corner $$corner || exit 1; \
-		$(RECORD) transfer --corner $$corner || exit 1; \
 	done
 
+# Run the transfer at every corner and crossing in one call, which keeps every run's
+# records for the plot
+TRANSFER_CORNERS := tt ss_cold ss_hot ff_hot $(CROSSINGS)
 record-transfer: $(COSIM) layout
-	for corner in tt ss_cold ss_hot ff_hot; do $(RECORD) transfer --corner $$corner || exit 1; done
+	$(RECORD) transfer --corner $(subst $(eval) ,$(comma),$(TRANSFER_CORNERS)) -j 4
+	tclsh tcl/plot_transfer.tcl $(BUILD)/signoff/records/spec/transfer doc/transfer_bow.png $(TRANSFER_CORNERS)
 
 # Write the bow search decks from the cells, then run them at typical
 record-diagnostic: $(COSIM) layout

@@ -25,7 +25,8 @@ comes from one command of the form::
    signoff sim benches/records.toml BENCH --corner CORNER
 
 with BENCH one of ``switch_ron``, ``cdac_settle``, ``comparator_op`` (with
-``--schematic``), ``comparator`` and ``transfer``. ``comparator`` is the sign-off deck
+``--schematic``) and ``comparator``. The transfer runs at the crossings come from
+``make record-transfer``, which runs every corner and crossing in one call. ``comparator`` is the sign-off deck
 ``benches/comparator.sp``, listed again in ``benches/records.toml`` so that it runs at
 these corners on the drawn comparator. ``cdac_settle`` took 1.4 to 2.1 minutes a
 corner, ``transfer`` 6 to 10 minutes and the others a few seconds. The leakage run at
@@ -111,7 +112,7 @@ Converter transfer
 ------------------
 
 The full-range transfer of ``doc/records/transfer.rst`` ran at each crossing too
-(``benches/transfer.sp``, drawn comparator extracted).
+(``benches/transfer.sp``, drawn comparator extracted, ``make record-transfer``).
 
 ==================  ==========  ============  ============  ==============  ==========
 Figure              ff_low_hot  ss_high_cold  ss_lowrc_hot  ff_highrc_cold  Budget
@@ -131,7 +132,7 @@ What misses
 * Leakage at ``ff_low_hot``. The drift over one conversion with the top at 1.4 V is
   22 LSB on the static measure of the leakage record, against 0.25 LSB, and a
   conversion is undisturbed only for inputs within ±0.62 V differential. In the
-  transfer it bends the two end points, so the bow there is 0.30 LSB.
+  transfer two points near the ends of the range lie 0.30 LSB off the line.
 * Node capacitance and alpha. With the preamp connection switches the node
   capacitance is 101 to 105 fF, over the 100 fF budget, and alpha is 0.83 at the low
   MIM corner, below 0.85. The offset row, which includes both, is met.

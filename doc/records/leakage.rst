@@ -129,9 +129,9 @@ Two paths dominate, and the drift nearly doubles for every 25 mV of level:
 Both figures hold the peak state for the whole 166.7 ns. In a conversion the ``node``
 state lasts through the sign and MSB cycles and the top then moves toward the held
 input, so the code error is smaller than these figures. The transfer record
-(``doc/records/transfer.rst``) converts inputs up to ±0.9 V at this crossing, and its
-two end points carry the leakage: the bow there is 0.30 LSB against 0.25 LSB at every
-other corner below 0.15 LSB. An over-range input arriving mid-conversion was not run.
+(``doc/records/transfer.rst``) converts inputs up to ±0.9 V at this crossing. Two points near the ends of the range
+lie 0.3 LSB off its line there, against at most 0.15 LSB at every other corner, which
+is taken as the leakage. An over-range input arriving mid-conversion was not run.
 
 At levels up to 1.1 V both tops drift down by about 24 µV together, and the nodes X
 follow. This common drift cancels in the comparison.

@@ -26,8 +26,8 @@ Figure                 Meaning
 =====================  ==========================================================
 
 The bench is listed in ``benches/records.toml`` and uses the drawn comparator,
-extracted. You run the four sign-off corners with ``make record-transfer`` and the
-crossings with ``make record-crossings``, or one corner with::
+extracted. You run the four sign-off corners and the four crossings, and draw the plot
+below, with ``make record-transfer``, or one corner with::
 
    signoff sim benches/records.toml transfer --corner tt
 
@@ -55,10 +55,24 @@ ff_highrc_cold      0.089        4.25                ±0.959           0.515
 The gain error stays inside 8 % everywhere. It is largest at the low MIM corner
 (``ff_low_hot``, ``ss_lowrc_hot``), where the fixed parasitic on the joined top is the
 largest fraction of C_DAC. The bow stays inside 0.25 LSB everywhere except at
-``ff_low_hot``, where the two end points move outward. That is the leakage of the
-floating nodes at fast, hot and low supply (``doc/records/leakage.rst``), which is
-not mended and is listed in ``signoff/pending``. A line fitted to the inner 13 inputs
-(±0.675 V) of the same run leaves at most 0.07 LSB.
+``ff_low_hot``, where two points near the ends of the range (-0.9 V and +0.79 V) lie
+0.3 LSB below the line. A line fitted to the inner 13 inputs (±0.675 V) of the same run
+leaves at most 0.07 LSB. The floating nodes leak most at this crossing and at these
+levels (``doc/records/leakage.rst``), which is not mended and is listed in
+``signoff/pending``. That the two points come from the leakage is inferred from the
+leakage record and was not isolated in the transfer run.
+
+.. image:: ../transfer_bow.png
+
+The plot shows the distance of each continuous code from its corner's best-fit line.
+It was drawn from the runs above by::
+
+   tclsh tcl/plot_transfer.tcl RUNS doc/transfer_bow.png tt ss_cold ss_hot ff_hot \
+       ff_low_hot ss_high_cold ss_lowrc_hot ff_highrc_cold
+
+where ``RUNS/CORNER`` holds a run's ``residue.txt``, as
+``build/signoff/records/spec/transfer`` does after ``make record-transfer``, which
+draws the plot itself.
 
 Finding the bow
 ---------------

@@ -57,7 +57,7 @@ Other figures of the same runs: the fitted gain error of the conversion row is 4
 
 | Recorded run | Figure | Run |
 |---|---|---|
-| full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V | `make record-transfer`, `make record-crossings` |
+| full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V | `make record-transfer` |
 | mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB | `signoff sim benches/records.toml convert --corner tt --samples 10` |
 | sampler distortion, -1 dBFS tone | see `doc/records/sampler_tone.rst` | `make record-sampler` |
 | leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB | `make record-leakage` |
@@ -67,7 +67,7 @@ Other figures of the same runs: the fitted gain error of the conversion row is 4
 
 ### Leakage at fast, hot and low supply
 
-At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest temperature that the specification allows) the LVT PMOS devices on the floating DAC top, on node X and at the sampler input leak, and a conversion is undisturbed only for differential inputs within +-0.62 V there. Beyond that, the end points of the transfer record move outward by about half an LSB at +-0.9 V. An input that changes during a conversion at this crossing was not run. At 1.98 V (the ff_hot corner) and at every slower corner the full range converts. This is not mended and is listed in `signoff/pending`.
+At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest temperature that the specification allows) the LVT PMOS devices on the floating DAC top, on node X and at the sampler input leak, and a conversion is undisturbed only for differential inputs within +-0.62 V there. Beyond that, points of the transfer record near the ends of the range lie 0.3 LSB off the line. An input that changes during a conversion at this crossing was not run. At 1.98 V (the ff_hot corner) and at every slower corner the full range converts. This is not mended and is listed in `signoff/pending`.
 
 ### Run times
 
@@ -94,10 +94,10 @@ Recorded runs outside sign-off are make targets, each written up in `doc/records
 | `make record-cdac` | DAC half settling, tt, ss_cold, ss_hot | `doc/records/cdac_settle.rst` |
 | `make record-ron` | on-resistance of every switch, tt, ss_cold, ss_hot | `doc/records/switch_ron.rst` |
 | `make record-comparator` | comparator operating point, preamp gain, node capacitance, four corners | `doc/records/comparator_op.rst` |
-| `make record-transfer` | full-range transfer on the drawn comparator, four corners | `doc/records/transfer.rst` |
+| `make record-transfer` | full-range transfer on the drawn comparator, four corners and four crossings, and its plot `doc/transfer_bow.png` | `doc/records/transfer.rst` |
 | `make record-diagnostic` | the two bow-search decks, written from the cells by `tcl/diagnostic.tcl`, at tt | `doc/records/transfer.rst` |
 | `make record-leakage` | leakage of the floating nodes, ff, 1.62 V, 125 C | `doc/records/leakage.rst` |
-| `make record-crossings` | on-resistance, settling, comparator and transfer at the four crossings | `doc/records/crossings.rst` |
+| `make record-crossings` | on-resistance, settling and comparator at the four crossings | `doc/records/crossings.rst` |
 | `signoff sim benches/records.toml convert --corner tt --samples 10` | the conversion row with 10 fixed mismatch seeds | `doc/records/mismatch.rst` |
 
 ## Open items
