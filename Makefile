@@ -57,9 +57,8 @@ check: test signoff
 # Recorded runs, outside sign-off
 RECORD := signoff sim benches/records.toml
 
-record-sampler:
-	$(RECORD) sampler_tone --corner tt
-	$(RECORD) sampler_tone --corner ss_cold
+record-sampler: $(COSIM) layout
+	$(RECORD) sampler_tone --corner tt,ss_cold,ff_low_hot -j 3
 
 record-cdac:
 	for corner in tt ss_cold ss_hot; do $(RECORD) cdac_settle --corner $$corner || exit 1; done

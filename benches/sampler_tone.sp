@@ -33,15 +33,19 @@ vclk clk_cmp 0 pulse(0 {vdd} {start+4*tclk-edge/2} {edge} {edge} {tclk-edge} {pe
 * search needs the corner's gain, so a loop stands in for it: every bit follows the sign
 * decision of edge 4 from edge 5 to 23.5, and the references move apart by the loop
 * level, which integrates the comparator node difference from edge 5 to 22 and is cleared
-* while rst is high. The loop settles in about 6 ns and leaves no quantization residue.
+* while rst is high. The loop leaves no quantization residue.
+* Near zero the references sit close to vcm, where the standard-threshold reference
+* switches of the array hardly conduct at ss_cold. An integrator alone then left X up to
+* 3 mV off at edge 21.9, so twice the node difference also drives the references directly.
+* The integral gain is raised to match, and X ends within 0.01 mV.
 vdrive drive 0 pulse(0 1 {start+5*tclk-edge/2} {edge} {edge} {18.5*tclk-edge} {period})
 vseek seek 0 pulse(0 1 {start+5*tclk} {edge} {edge} {17*tclk-edge} {period})
 cloop level 0 1p
-bloop level 0 i = 1e-4*(2*v(cmp)/{vdd}-1)*(v(xcore.cmpp)-v(xcore.cmpn))*v(seek) + 1e-3*v(level)*v(rst)/{vdd}
+bloop level 0 i = 4e-4*(2*v(cmp)/{vdd}-1)*(v(xcore.cmpp)-v(xcore.cmpn))*v(seek) + 1e-3*v(level)*v(rst)/{vdd}
 bup up 0 v = v(cmp)*v(drive)
 bdn dn 0 v = ({vdd}-v(cmp))*v(drive)
-brefp dac_refp 0 v = v(vcm) + v(level)
-brefn dac_refn 0 v = v(vcm) - v(level)
+brefp dac_refp 0 v = v(vcm) + v(level) - 2*(2*v(cmp)/{vdd}-1)*(v(xcore.cmpp)-v(xcore.cmpn))*v(seek)
+brefn dac_refn 0 v = v(vcm) - v(level) + 2*(2*v(cmp)/{vdd}-1)*(v(xcore.cmpp)-v(xcore.cmpn))*v(seek)
 
 xcore vinp vinn dac_refp dac_refn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
 + up up up up up up up up up dn dn dn dn dn dn dn dn dn cmp vdd 0 sar_core
@@ -56,9 +60,7 @@ xcore vinp vinn dac_refp dac_refn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
 * Once the loop has brought node X back to vcmc, the top difference is the charge held on X
 * divided by Cc. The X difference at edge 3.9 also carries the comparator's nonlinear input
 * capacitance at the X excursion, which bends it by -43 dBc of HD3 at tt.
-* Near zero the loop level leaves the reference switches of the array with little drive,
-* and at ss_cold X is still up to 3 mV off at edge 21.9. The X difference is written
-* beside the top difference, so that the post can subtract the remainder as X/alpha.
+* Write the node difference beside it, so that the post can report what the loop left at X.
 .control
 save v(xcore.dacp) v(xcore.dacn) v(xcore.cmpp) v(xcore.cmpn)
 run

@@ -150,8 +150,12 @@ Its findings and the fixes made for them are below.
      - HD3 was -62.2 dBc at ss_cold against -70 dBc.
      - medium
      - The tone bench now starts every sample from the previous sample's level on
-       the plates. See ``doc/records/sampler_tone.rst`` for the sizes and figures.
-     - ``make record-sampler`` at tt, ss_cold and ``ff_low_hot``.
+       the plates, and ph1e is the 8 um switch of R11. Wider input gates reach
+       -70 dBc at ss_cold only with a 360 um pmos, which adds about 65 fF on each
+       plate and would take the gain error past 8 % at the low MIM corner, so the
+       gates are unchanged and the miss is listed in ``signoff/pending``.
+     - ``make record-sampler`` at tt, ss_cold and ``ff_low_hot``
+       (``doc/records/sampler_tone.rst``): HD3 -85.6, -65.5 and -63.5 dBc.
    * - R16
      - The on-resistance bench held copies of the cells' devices, and every deck
        repeated the source networks.

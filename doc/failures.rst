@@ -75,17 +75,19 @@ runs the same front end eleven times, still takes about 70 s a sample against th
 Sampling distortion at ss_cold
 ------------------------------
 
-The recorded sampler run (``make record-sampler``) gives HD3 of -62.2 dBc at ss_cold for
-the -1 dBFS tone near 2.3 MHz, against a target of -70 dBc and a budget limit of
--64 dBc. At tt it is -87.6 dBc. The first cut gave -60.8 dBc at ss_cold. The
-first-order estimate of the plan assumed the input gate alone. In simulation, doubling
-the input gates gains only 3.5 dB and a wider comparator-node switch also helps, so the
-charge that flows through Cc while the input tracks sees both the signal-dependent
-input gate and the 3.7 kohm ph1e switch.
+The first sampler tone record gave HD3 of -62.2 dBc at ss_cold for the -1 dBFS tone
+near 2.3 MHz, against a target of -70 dBc. Its bench started every acquisition with
+the plates at vcm, where the converter starts them from the previous sample's level,
+and X recovered through the 3.7 kohm ph1e switch. The first-order estimate of the plan
+assumed the input gate alone.
 
-Fix: not made yet. The candidates are a gate-boosted input switch, which holds the
-gate overdrive constant over the input range, and a lower-resistance ph1e switch. The
-SNDR row of the model will carry the measured figure until then.
+Fix, in part: the ph1e switch is 8 um (see the memory note), and the tone bench now
+wraps the converter core in a loop that leaves the previous sample on the plates. HD3
+at ss_cold is -65.5 dBc, and -63.5 dBc at ff, 1.62 V, 125 °C, where the leakage of the
+floating nodes adds to it after sampling. Wider input gates reach -70 dBc at ss_cold
+only with a 360 um pmos (-70.4 dBc), about 65 fF more on each plate, which the
+gain-error budget of the joined top cannot take. The miss is listed in ``signoff/pending``, and a
+gate-boosted input switch remains the candidate.
 
 Codes one frame ahead of their inputs
 -------------------------------------
