@@ -71,7 +71,7 @@ At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest tempe
 
 ### Run times
 
-One ngspice thread per run, measured in `signoff run signoff/sar_adc.toml -j 5` while other simulations shared the machine: one conversion deck at 5 MS/s took 4.7 to 5.5 minutes with the extracted comparator, one memory deck 4.6 to 5.9 minutes, one offset sample 44 to 47 s (the 30 s aimed at is not reached), and the whole run 18 minutes. `signoff run signoff/comparator.toml` takes about 12 s, and the Magic script about 1.5 s.
+One ngspice thread per run. One conversion deck at 5 MS/s with the extracted comparator took 4.7 minutes at ss_cold with three simulations on the machine (`signoff sim signoff/sar_adc.toml convert --corner ss_cold`, both rates at once). In one whole `.ci/run` on a clean clone with an empty HOME, where two recorded runs shared the 8 cores with it, the conversion decks took 5.6 to 6.3 minutes, a memory deck 4.0 to 5.2 minutes and one offset sample 37 to 45 s (the 30 s aimed at is not reached). That `.ci/run` took 13 min 23 s, of which the specification rows of `signoff run signoff/sar_adc.toml` took 774 s. `signoff run signoff/comparator.toml` takes about 15 s, and the Magic script about 1.5 s.
 
 ## Running it
 
