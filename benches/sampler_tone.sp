@@ -59,7 +59,7 @@ xcore vinp vinn dac_refp dac_refn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
 * Read the sample on the DAC tops
 * Once the loop has brought node X back to vcmc, the top difference is the charge held on X
 * divided by Cc. The X difference at edge 3.9 also carries the comparator's nonlinear input
-* capacitance at the X excursion, which bends it by -43 dBc of HD3 at tt.
+* capacitance at the X excursion, which bends it to about -45 dBc of HD3.
 * Write the node difference beside it, so that the post can report what the loop left at X.
 .control
 save v(xcore.dacp) v(xcore.dacn) v(xcore.cmpp) v(xcore.cmpn)

@@ -83,11 +83,13 @@ assumed the input gate alone.
 
 Fix, in part: the ph1e switch is 8 um (see the memory note), and the tone bench now
 wraps the converter core in a loop that leaves the previous sample on the plates. HD3
-at ss_cold is -65.5 dBc, and -63.5 dBc at ff, 1.62 V, 125 °C, where the leakage of the
+at ss_cold is -65.5 dBc, and -64.0 dBc at ff, 1.62 V, 125 °C, where the leakage of the
 floating nodes adds to it after sampling. Wider input gates reach -70 dBc at ss_cold
 only with a 360 um pmos (-70.4 dBc), about 65 fF more on each plate, which the
-gain-error budget of the joined top cannot take. The miss is listed in ``signoff/pending``, and a
-gate-boosted input switch remains the candidate.
+gain-error budget of the joined top cannot take. With the input gates replaced by a
+linear 100 ohm switch the same bench gives -104 dBc at ss_cold, so what is left comes
+from the input gates. The miss is listed in ``signoff/pending``, and a gate-boosted
+input switch, which holds the gate overdrive constant, remains the candidate.
 
 Codes one frame ahead of their inputs
 -------------------------------------
