@@ -155,7 +155,7 @@ Its findings and the fixes made for them are below.
        plate and would take the gain error past 8 % at the low MIM corner, so the
        gates are unchanged and the miss is listed in ``signoff/pending``.
      - ``make record-sampler`` at tt, ss_cold and ``ff_low_hot``
-       (``doc/records/sampler_tone.rst``): HD3 -85.6, -65.5 and -64.0 dBc.
+       (``doc/records/sampler_tone.rst``): HD3 -85.2, -65.5 and -64.0 dBc.
    * - R16
      - The on-resistance bench held copies of the cells' devices, and every deck
        repeated the source networks.

@@ -58,7 +58,7 @@ Figure           Meaning
 
 A 4096-frame record would take about 8.5 hours of one thread (7.5 s a frame), far over
 the bench's 40-minute allowance. Transient noise is off, so 128 frames resolve the
-harmonics, and the numerical floor shows as an SNDR of 84 dB at tt.
+harmonics, and the numerical floor shows as an SNDR of 83 dB at tt.
 
 Running it
 ----------
@@ -82,7 +82,7 @@ and 120/0.35 µm (pmos).
 ===========  =======  =========  =========  ======  ========  ========
 Corner       SNDR     HD3        HD2        Gain    node_mv   Run time
 ===========  =======  =========  =========  ======  ========  ========
-tt           TTSNDR   TTHD3      TTHD2      TTG     TTN       TTT
+tt           83.2 dB  -85.2 dBc  -107 dBc   0.9999  0.008     975 s
 ss_cold      63.4 dB  -65.5 dBc  -119 dBc   0.9997  0.006     746 s
 ff_low_hot   63.4 dB  -64.0 dBc  -111 dBc   0.9992  0.091     757 s
 ===========  =======  =========  =========  ======  ========  ========
@@ -137,10 +137,10 @@ nmos / pmos width (µm)  Plate at tt  Added at ff_low_hot  HD3 at ss_cold  SNDR 
 60 / 480                152.3 fF     +94.7 fF             -71.2 dBc       69.7 dB
 ======================  ===========  ===================  ==============  ===============
 
-The pmos width is what helps, because the resistance peak near mid-rail belongs to
-the pmos. A wider nmos adds capacitance for 0.4 dB. The returns fall off as the pmos
-grows, probably because its channel charge is a nonlinear load that the 50 Ω source
-and the gate itself must drive.
+The pmos width is what helps, because the resistance peak near mid-rail belongs to the
+pmos. Doubling the nmos as well (120/360 µm) adds 27 fF for 0.4 dB. The returns fall off
+as the pmos grows, probably because its channel charge is a nonlinear load that the 50 Ω
+source and the gate itself must drive.
 
 The smallest size tried that meets -70 dBc at ss_cold is 60/360 µm, which adds 63 fF
 to each plate. The fixed parasitic on the joined top is already about 194 fF against
