@@ -2,7 +2,7 @@
 .subckt comparator cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd vss
 
 * Hold the nodes at vcmc
-xreset_p cmpp ph1e_b vcmc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1.9 kohm at ss_cold, 1.0 V, so X recovers from a full-scale kick within the acquisition
+xreset_p cmpp ph1e_b vcmc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1.8 kohm at ss_cold, 1.0 V, so X recovers from a full-scale kick within the acquisition
 xreset_n cmpn ph1e_b vcmc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ as cmpp, one shared drain strip on the node
 
 * Part the preamp from the nodes
@@ -15,14 +15,14 @@ xconn_n cmpn conn_b gate_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.
 
 * Mirror the bias current
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vdsat 0.11 to 0.17 V over corners, two 2 um fingers in the middle of the tail row
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 x reference, 40 uA, 0.25 V above Vdsat at ss_cold
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4 x reference, 36 uA as measured, 0.25 V above Vdsat at ss_cold
 
 * Amplify ahead of the latch
 xpair_p amp_n gate_p tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 14.4 um2 for about 1.8 mV sigma, gm/Id 15 to 20, 6 um fingers in two common-centroid rows
 xpair_n amp_p gate_n tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.6 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ 14.4 um2 for about 1.8 mV sigma, gm/Id 15 to 20, 6 um fingers in two common-centroid rows
 xdummy_n tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 nf=2 ad=0 as=3.48 pd=0 ps=25.16 $ end fingers of the upper pair row, off, drains shared with the pair sources
 xdummy_p tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.6 nf=2 ad=0 as=3.48 pd=0 ps=25.16 $ end fingers of the lower pair row, off, drains shared with the pair sources
-xload_p1 vdd load_p1 vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ four segments of 5.5 kohm, 22 kohm in all, gain 6.1 at ff_hot, 9.8 at ss_cold
+xload_p1 vdd load_p1 vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ four segments of 5.5 kohm, 22 kohm in all, gain 5.8 at ff_hot, 9.0 at ss_cold
 xload_p2 load_p1 load_p2 vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ as xload_p1
 xload_p3 load_p2 load_p3 vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ as xload_p1
 xload_p4 load_p3 amp_p vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ as xload_p1
@@ -34,7 +34,7 @@ xload_n4 load_n3 amp_n vss sky130_fd_pr__res_high_po_1p41 l=22.82 $ as xload_n1
 * Cancel the Miller charge
 * Each input sees the gate-drain overlap of a cut-off device whose source and drain sit on
 * the opposite preamp output. This cancels most of the Miller charge and keeps Cx
-* under 0.1 pF with a 14 um2 pair.
+* near 0.1 pF with a 14 um2 pair.
 xneutral_p amp_p gate_p amp_p vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ overlap of half the pair width
 xneutral_n amp_n gate_n amp_n vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ overlap of half the pair width
 

@@ -175,3 +175,15 @@ against 0.25 LSB, and a conversion stays undisturbed only for inputs within abou
 Fix: not made. A gate overdrive of about 0.3 V on the off PMOS gates during conversion,
 or a gate-boosted NMOS top reset, can cure it. The crossing is listed in
 ``signoff/pending`` with its figure.
+
+Comparator fault no longer caught by the converter
+--------------------------------------------------
+
+Once the converter simulated the drawn comparator, its planted fault, a latch tail
+entered with L = 15 um in the schematic, no longer moved the resolve row, because the
+extracted netlist does not read the schematic. The fault check of
+``signoff/sar_adc.toml`` failed.
+
+Fix: the converter's fault is now a slip in the layout script (the gate of one latch
+NMOS on the wrong net), which the extraction carries into the resolve row. The
+schematic slip stays as a fault of ``signoff/comparator.toml``, where lvs catches it.

@@ -57,13 +57,13 @@ Other figures of the same runs: the fitted gain error of the conversion row is 4
 
 | Recorded run | Figure | Run |
 |---|---|---|
-| full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V | `make record-transfer` |
-| mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB | `signoff sim benches/records.toml convert --corner tt --samples 10` |
-| sampler distortion, -1 dBFS tone near 2.3 MHz, previous sample on the plates | HD3 -85.2 dBc at tt, -65.5 dBc at ss_cold and -64.0 dBc at ff, 1.62 V, 125 C, against the -70 dBc target (unmet, listed) | `make record-sampler` |
-| leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB | `make record-leakage` |
-| DAC half settling in one clock | at most 0.011 LSB of residue at every corner and crossing run | `make record-cdac` |
-| switch on-resistance | ph1e switch 1.83 kohm at ss_cold; see `doc/records/switch_ron.rst` | `make record-ron` |
-| comparator preamp | gain 5.70 (low R) to 9.16, node capacitance 100 to 106 fF | `make record-comparator` |
+| full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V (extracted comparator) | `make record-transfer` |
+| mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB (extracted comparator) | `signoff sim benches/records.toml convert --corner tt --samples 10` |
+| sampler distortion, -1 dBFS tone near 2.3 MHz, previous sample on the plates | HD3 -85.2 dBc at tt, -65.5 dBc at ss_cold and -64.0 dBc at ff, 1.62 V, 125 C, against the -70 dBc target, unmet and listed (extracted comparator) | `make record-sampler` |
+| leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB (extracted comparator) | `make record-leakage` |
+| DAC half settling in one clock | at most 0.011 LSB of residue at every corner and crossing run (schematic) | `make record-cdac` |
+| switch on-resistance | ph1e switch 1.83 kohm at ss_cold (schematic); see `doc/records/switch_ron.rst` | `make record-ron` |
+| comparator preamp | gain 5.70 (low R) to 9.16, node capacitance 100 to 106 fF (schematic) | `make record-comparator` |
 
 ### Leakage at fast, hot and low supply
 
