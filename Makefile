@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim layout plots convert test check signoff clean records record-sampler record-cdac \
 	record-ron record-comparator record-leakage record-crossings record-transfer record-diagnostic \
-	record-model-mismatch record-datasheet
+	record-model-mismatch record-datasheet record-offset record-stretch
 
 all: cosim
 
@@ -36,8 +36,8 @@ doc/comparator_layout.png: $(BUILD)/layout/comparator.gds layout/plot_comparator
 
 plots: doc/comparator_layout.png
 
-# Convert the eight held inputs at typical
-convert: $(COSIM)
+# Convert the eight held inputs at typical on the drawn comparator
+convert: $(COSIM) layout
 	signoff sim signoff/sar_adc.toml convert --corner tt
 	@echo "codes at tt, 5 MS/s:"
 	@cat $(BUILD)/signoff/sar_adc.sim.convert/spec/convert/tt/codes.txt
@@ -118,8 +118,28 @@ record-datasheet: $(COSIM) layout
 		$(DATASHEET)/decision_sweep/spec/decision_sweep/tt \
 		$(DATASHEET)/decision_sweep/spec/decision_sweep/ss_cold
 
+# Run the offset of the coupling block and comparator by device group, the same deck with
+# every device drawing, and the preamp gain at the decision, on the drawn and on the
+# schematic comparator
+OFFSET := $(BUILD)/records/offset
+record-offset: layout
+	$(RECORD) offset_groups --corner tt --out $(OFFSET)/groups_drawn
+	$(RECORD) offset_groups --corner tt --schematic --out $(OFFSET)/groups_schematic
+	$(RECORD) offset_frame --corner tt --out $(OFFSET)/frame_drawn
+	$(RECORD) preamp_gain --corner tt --samples 0 --out $(OFFSET)/gain_drawn
+	$(RECORD) preamp_gain --corner tt --samples 0 --schematic --out $(OFFSET)/gain_schematic
+
+# Trace the 10 MS/s conversion at typical with the reset and DAC bridge delays cut
+STRETCH := $(BUILD)/records/stretch
+record-stretch: $(COSIM) layout
+	signoff sim signoff/sar_adc.toml convert --corner tt --at rate=1e7 --out $(STRETCH)/base
+	signoff sim signoff/sar_adc.toml convert --corner tt --at rate=1e7 --at tco_rst=1n --out $(STRETCH)/rst
+	signoff sim signoff/sar_adc.toml convert --corner tt --at rate=1e7 --at tco_dac=1n --out $(STRETCH)/dac
+	signoff sim signoff/sar_adc.toml convert --corner tt --at rate=1e7 --at tco_rst=1n --at tco_dac=1n \
+		--out $(STRETCH)/both
+
 records: record-model-mismatch record-datasheet record-sampler record-cdac record-ron record-comparator record-leakage record-transfer \
-	record-crossings record-diagnostic
+	record-crossings record-diagnostic record-offset record-stretch
 
 clean:
 	rm -rf $(BUILD)

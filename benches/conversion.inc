@@ -25,15 +25,19 @@ rclk clk_s clk 50
 vrst rst_n_s 0 pwl(0 0 {tc} 0 {tc + 100p} {vdd})
 rrst rst_n_s rst_n 50
 
+* Buffer the clock pin once
+* The logic and the comparator clock flip-flop in sar_core take the same buffered edge.
+xbuf_clk clk 0 0 vdd_logic vdd_logic clk_pin sky130_fd_sc_hd__buf_2
+
 * Converter and its control
-xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
+xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_pin cmp_en
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdd 0 sar_core
-xlogic clk rst_n cmp ph1 ph1e ph2 rst clk_cmp
+xlogic clk_pin rst_n cmp ph1 ph1e ph2 rst cmp_en
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid vdd_logic 0 sar_logic
 
 .save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vcmc) v(ibias) i(vdd) i(vrefp_meter) i(vrefn_meter)
-+ i(vcm_meter) i(vcmc_meter) i(vbias_meter) v(valid) v(ph1) v(ph1e) v(rst) v(ph2) v(clk_cmp)
++ i(vcm_meter) i(vcmc_meter) i(vbias_meter) v(valid) v(ph1) v(ph1e) v(rst) v(ph2) v(xcore.clk_cmp)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vinp_s) v(vinn_s)
 + v(xcore.cmpp) v(xcore.cmpn)
 * Use KLU, which runs this array about 1.6 times faster than the default solver
@@ -44,13 +48,15 @@ xlogic clk rst_n cmp ph1 ph1e ph2 rst clk_cmp
 run
 
 * Check the track state after reset
-* Before the first frame samples, ph1, ph1e and rst are high and ph2 and clk_cmp low.
+* Before the first frame samples, ph1, ph1e and rst are high and ph2 and the comparator
+* clock low. The clock edges during reset load the low cmp_en into the flip-flop, whose
+* operating point may be either state.
 let t_track = 3*tc
 meas tran reset_ph1 find v(ph1) at=$&t_track
 meas tran reset_ph1e find v(ph1e) at=$&t_track
 meas tran reset_rst find v(rst) at=$&t_track
 meas tran reset_ph2 find v(ph2) at=$&t_track
-meas tran reset_clk_cmp find v(clk_cmp) at=$&t_track
+meas tran reset_clk_cmp find v(xcore.clk_cmp) at=$&t_track
 let reset_wrong = (reset_ph1 lt half) + (reset_ph1e lt half) + (reset_rst lt half) + (reset_ph2 gt half) + (reset_clk_cmp gt half)
 echo "reset_wrong = $&reset_wrong"
 
@@ -58,12 +64,16 @@ echo "reset_wrong = $&reset_wrong"
 * valid rises at edge 23 of each frame. A failed meas keeps its last value in a loop, so
 * a frame whose valid edge is not later than the last one is written as missing, which
 * the posts refuse. The residue is the comparator node difference 100 ps before each of
-* the last five clk_cmp rises of the frame (bits 4 to 0), ten rises a frame.
+* the last five comparator clock rises of the frame (bits 4 to 0), ten rises a frame
+* counted from t0. Where the comparator clock flip-flop misses cmp_en, as at 10 MS/s with
+* slow logic, a rise is missing and its frame is written as missing, which the residue
+* posts refuse, while the codes are still judged.
 let node_diff = v(xcore.cmpp) - v(xcore.cmpn)
 let input_diff = v(vinp_s) - v(vinn_s)
 echo "* frame input code" > codes.txt
 echo "* frame input code residue_bit4 residue_bit3 residue_bit2 residue_bit1 residue_bit0" > residue.txt
 let t_last = 0
+let t_clock = 0
 let frame = 1
 while frame le frames
   let rise = frame + 1
@@ -90,7 +100,7 @@ while frame le frames
   let t_previous = 0
   while bit ge 0
     let clock_rise = 10*frame + 10 - bit
-    meas tran t_clock when v(clk_cmp)=$&half rise=$&clock_rise
+    meas tran t_clock when v(xcore.clk_cmp)=$&half rise=$&clock_rise from=$&t0
     if t_clock le t_previous
       echo "$&frame missing clk_cmp" >> residue.txt
     end

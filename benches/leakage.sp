@@ -9,11 +9,13 @@ sar_adc leakage of the floating nodes over one conversion
 .param alpha_design=0.86
 .param top_swing={top_on*(top_level - 0.9)}
 .param x_swing={node_on*alpha_design*(top_level - 0.9)}
-.param t_conv={20*tclk}
-.param t_step={t_conv + 200p}
-.csparam t_conv={t_conv}
-.csparam t_after={t_conv + 3n}
-.csparam t_stop={t_conv + 4n}
+.param t_begin=1n
+.param t_end={t_begin + 20*tclk}
+.param t_step={t_end + 200p}
+.csparam t_begin={t_begin}
+.csparam t_end={t_end}
+.csparam t_after={t_end + 3n}
+.csparam t_stop={t_end + 4n}
 
 .include $ROOT/benches/sources.inc
 .include $ROOT/cells/sar_core.spice
@@ -26,12 +28,17 @@ rinn vinn_s vinn 50
 
 * Hold the conversion state
 * ph2 stays closed through a conversion, so the Cc plates and DAC tops form one node.
-* Every other switch on a floating node is open and clk_cmp is held low.
+* Every other switch on a floating node is open and the comparator clock is low.
 vph1 ph1 0 0
 vph1e ph1e 0 0
 vph2 ph2 0 {vdd}
 vrst rst 0 0
-vclk clk_cmp 0 0
+vcmp_en cmp_en 0 0
+
+* Clear the comparator clock flip-flop
+* Its operating point may hold either state, so one clock edge with cmp_en low clears it,
+* and the window opens 1 ns later, at t_begin.
+vclk clk 0 pwl(0 0 {edge} 0 {2*edge} {vdd})
 vup8 up8 0 0
 vup7 up7 0 0
 vup6 up6 0 0
@@ -55,7 +62,7 @@ vdn0 dn0 0 0
 * nodes follow by alpha, on the same circuit and corner as the drift.
 vdn6 dn6 0 pwl(0 0 {t_step} 0 {t_step + edge} {vdd})
 
-xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
+xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdd 0 sar_core
 
 * Start the floating nodes at their levels
@@ -97,14 +104,14 @@ while index lt count
   tran 50p $&t_stop 0 500p
 
   * Read each node at the start and end of the conversion
-  meas tran top_p_start find v(xcore.dacp) at=0
-  meas tran top_p_end find v(xcore.dacp) at=$&t_conv
-  meas tran top_n_start find v(xcore.dacn) at=0
-  meas tran top_n_end find v(xcore.dacn) at=$&t_conv
-  meas tran x_p_start find v(xcore.cmpp) at=0
-  meas tran x_p_end find v(xcore.cmpp) at=$&t_conv
-  meas tran x_n_start find v(xcore.cmpn) at=0
-  meas tran x_n_end find v(xcore.cmpn) at=$&t_conv
+  meas tran top_p_start find v(xcore.dacp) at=$&t_begin
+  meas tran top_p_end find v(xcore.dacp) at=$&t_end
+  meas tran top_n_start find v(xcore.dacn) at=$&t_begin
+  meas tran top_n_end find v(xcore.dacn) at=$&t_end
+  meas tran x_p_start find v(xcore.cmpp) at=$&t_begin
+  meas tran x_p_end find v(xcore.cmpp) at=$&t_end
+  meas tran x_n_start find v(xcore.cmpn) at=$&t_begin
+  meas tran x_n_end find v(xcore.cmpn) at=$&t_end
 
   * Take alpha from the bit 6 step
   let top_diff = v(xcore.dacp) - v(xcore.dacn)

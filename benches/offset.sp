@@ -17,17 +17,23 @@ rinn vinn_s vinn 50
 
 * One sign decision in the frame order
 * The operating point is the settled track state, so the frame starts half a clock before
-* edge 2: ph1e falls at 2, ph1 at 2.5, ph2 rises at 3, rst falls at 3.5 and clk_cmp
-* rises at 4, with edge k at (k - 1.5) tc. The decision is read just before edge 5.
+* edge 2: ph1e falls at 2, ph1 at 2.5, ph2 rises at 3, rst falls at 3.5 and the
+* comparator clock rises one flip-flop delay after edge 4, with edge k at (k - 1.5) tc.
+* The decision is read just before edge 5.
 vph1 ph1 0 pwl(0 {vdd} {1.0*tc} {vdd} {1.0*tc + 100p} 0)
 vph1e ph1e 0 pwl(0 {vdd} {0.5*tc} {vdd} {0.5*tc + 100p} 0)
 vph2 ph2 0 pwl(0 0 {1.5*tc} 0 {1.5*tc + 100p} {vdd})
 vrst rst 0 pwl(0 {vdd} {2.0*tc} {vdd} {2.0*tc + 100p} 0)
-vclk clk_cmp 0 pwl(0 0 {2.5*tc} 0 {2.5*tc + 100p} {vdd})
+vcmp_en cmp_en 0 pwl(0 0 {2.0*tc} 0 {2.0*tc + 100p} {vdd})
+
+* Clock the comparator clock flip-flop at 0 and at edge 4
+* The operating point may leave the flip-flop in either state. The edge at 0, with cmp_en
+* low, clears it while ph1e still holds the comparator nodes.
+vclk clk 0 pwl(0 0 100p {vdd} {1.0*tc} {vdd} {1.0*tc + 100p} 0 {2.5*tc} 0 {2.5*tc + 100p} {vdd})
 vbits bits 0 0
 
 * Converter front end with the DAC held at zero
-xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
+xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en
 + bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits
 + cmp vdd 0 sar_core
 

@@ -1,6 +1,6 @@
 * sar_core
 
-.subckt sar_core vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
+.subckt sar_core vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en
 + up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdd vss
 
 * Phase drivers
@@ -21,14 +21,18 @@ xph1e_a ph1e vss vss vdd vdd ph1e_b sky130_fd_sc_hd__inv_2
 * conn_b is low while ph1e is high or once the top reset has opened. It takes rst_b, the
 * last of the reset chain, so the preamp joins the nodes only after the top floats.
 xconn_a ph1e rst_b vss vss vdd vdd conn_b sky130_fd_sc_hd__nor2_1
-xclk_a clk_cmp vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2
-xclk_t clk_n vss vss vdd vdd clk_t sky130_fd_sc_hd__inv_4
+
+* Comparator clock
+* The clock pin retimes cmp_en, so the comparator fires one flip-flop delay after clk and
+* stays clocked for a whole clock. The flip-flop has no reset, and the clock edges in
+* reset, with cmp_en low, clear it.
+xclk_ff clk cmp_en vss vss vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4 $ x4 drive for the latch tail and clears, 0.43 ns to clk_cmp at ss_cold
 
 * Coupling block
 xsample vinp vinn dacp dacn cmpp cmpn ph1_t ph1_b ph2_t ph2_b vdd vss sampler
 
 * Comparator and its output buffer
-xcompare cmpp cmpn vcmc ph1e_b conn_b clk_t ibias outp outn vdd vss comparator
+xcompare cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd vss comparator
 xcmp_buf outn vss vss vdd vdd cmp sky130_fd_sc_hd__buf_2
 xoutp_load outp vss vss vdd vdd outp_load sky130_fd_sc_hd__buf_2
 
@@ -53,5 +57,5 @@ cw_rst rst_t vss 25f
 cw_rstb rst_b vss 25f
 cw_ph1e ph1e_b vss 10f
 cw_conn conn_b vss 10f
-cw_clk clk_t vss 10f
+cw_clk clk_cmp vss 10f
 .ends sar_core

@@ -17,7 +17,7 @@ Block diagram
 ::
 
    vinp --TG(ph1)--+--||Cc||-- cmpp --+                        +--> cmp --> sar_ctrl
-   DAC+ top -TG(ph2)-+  PMOS(ph1e) to vcmc                      |       ph1 ph1e ph2 rst clk_cmp
+   DAC+ top -TG(ph2)-+  PMOS(ph1e) to vcmc                      |       ph1 ph1e ph2 rst cmp_en
                                    preamp -> StrongARM -> SR ---+       up[8:0] dn[8:0]
    vinn --TG(ph1)--+--||Cc||-- cmpn --+                                   |
    DAC- top -TG(ph2)-+  PMOS(ph1e) to vcmc                                v
@@ -35,14 +35,14 @@ Block             Contents
                   StrongARM latch, SR output latch, drawn in Magic
 ``cdac_half``     512 MIM units of 1.5 µm (bits 8 to 0 and a dummy), three-way
                   bottom-plate switches, LVT top-plate reset to vcm, used twice
-``sar_ctrl``      frame counter, sign-first SAR register, phases and output
-                  register (SystemVerilog, 120 MHz)
+``sar_ctrl``      frame counter, sign-first SAR register, phases, comparator
+                  clock enable and output register (SystemVerilog, 120 MHz)
 ================  ==============================================================
 
 .. image:: comparator_layout.png
 
 The comparator and its node switches are drawn in Magic with a cross-quad input pair
-and take 2322 µm². The sampler and the DAC halves are not drawn yet.
+and take 2290 µm². The sampler and the DAC halves are not drawn yet.
 
 Pins
 ----
@@ -125,8 +125,14 @@ Conversion frame
 
 A frame is 24 clk cycles, 8.33 ns each at 5 MS/s. Edges are counted on the rising edge
 of clk, and .5 marks a falling edge. While rst_n is low, and after its release, the
-logic holds the track state (ph1, ph1e and rst high, ph2, clk_cmp, up and dn low), and
+logic holds the track state (ph1, ph1e and rst high, ph2, cmp_en, up and dn low), and
 the first frame starts with a full acquisition.
+
+The comparator is clocked by clk_cmp, which a kit flip-flop (``dfxtp_4``) in
+``sar_core`` makes from the clock pin and ``cmp_en``. The logic sets ``cmp_en`` on the
+falling edge before each comparator edge, so clk_cmp rises one flip-flop delay after clk
+(@TT@ ns at tt and 0.43 ns at ss_cold in the model bench's decision run) and
+stays high for one whole clock.
 
 =========================  =========================================================
 Edge                       Event
@@ -136,6 +142,7 @@ Edge                       Event
 2.5                        ph1 falls
 3                          ph2 rises: the input plates join the DAC tops, held at vcm
 3.5                        rst falls: the DAC tops float
+3.5, 5.5, ..., 21.5        cmp_en is high for one clock, over the next rising edge
 4                          clk_cmp rises: sign decision
 5, 7, ..., 21              clk_cmp falls: the decision is captured and the next trial
                            bit is set (up for a positive sign, dn for a negative one)
@@ -144,9 +151,12 @@ Edge                       Event
                            cycle, ph2 falls
 =========================  =========================================================
 
-Each decision and each DAC update has one full clock. Acquisition lasts 2.5 clocks
-(20.8 ns at 5 MS/s). The code of a sample is registered at edge 23 of the frame in
-which it was taken, and it stays on data until edge 23 of the next frame.
+Each decision and each DAC update has one full clock. The logic captures cmp at the next
+rising edge, and its routed netlist does so with the comparator at its whole 6 ns (setup
+slack +0.26 ns at the flow's slow corner with the 5 % derate, ``doc/records/flow.rst``).
+Acquisition lasts 2.5 clocks (20.8 ns at 5 MS/s). The code of a sample is registered at
+edge 23 of the frame in which it was taken, and it stays on data until edge 23 of the
+next frame.
 
 Electrical characteristics
 --------------------------
@@ -512,19 +522,15 @@ and it misses the 59 dB stretch at ss_cold.
 -------
 
 The converter is sized for 5 MS/s. At 10 MS/s the same frame runs at 240 MHz, so a clock
-is 4.17 ns. The routed logic sends clk_cmp 1.61 ns after clk at its slow corner and
-needs about 2.1 ns from cmp to its registers, with about 1.4 ns of capture-clock latency
-in its favour (``doc/records/flow.rst``), so a decision may take about 1.9 ns, against
-the 1.93 ns of the slowest decision above at ss_cold. The bit-8
-switches have time constants of 0.34 ns to 0.97 ns with the high-C array
-(``make record-ron``), so a DAC update gets 4.3 or more time constants. Acquisition
-shrinks to 10.4 ns, about seven ph1e time constants at ss_cold. The transistor benches
-delay every output of the logic by the 2.80 ns of the slowest one, clk_cmp included, so
-there a decision has only 1.37 ns before it is captured. The stretch row of the
-conversion misses at tt (2.131 LSB), ss_cold (8.572 LSB) and ss_hot (3.928 LSB), and
-meets at ff_hot (0.785 LSB). The ss_cold and ss_hot misses follow from the decision
-time against those 1.37 ns. The tt miss, which was 2.131 LSB with a 0.8 ns bridge delay
-too, is not explained by this arithmetic and was not traced in these runs.
+is 4.17 ns and half a clock 2.08 ns. The routed logic at its slow corner sends rst
+2.42 ns after the falling edge and up and dn 2.77 ns after the rising edge, and the
+transistor benches give every corner these delays. The sign is then decided before the
+top reset opens, and the DAC has 1.4 ns to settle before the next comparator clock. At
+ss_cold ``cmp_en`` also arrives inside the flip-flop's setup time, and comparator clocks
+go missing. The stretch row of the conversion misses at every corner, by 84.4 LSB at tt.
+With rst and the DAC lines both at 1.0 ns the tt error falls to 2.8 LSB
+(``doc/records/stretch.rst``), so a 10 MS/s converter needs faster control outputs than
+this routed logic gives at its slow corner.
 
 What is unmet
 -------------
@@ -543,14 +549,9 @@ in the runs named here:
   its output falls to 1.14 V at ss_hot against 1.2 V.
 * Comparator node capacitance. It is 100 fF to 106 fF against at most 100 fF, so α is
   0.83 at the low MIM corner against 0.85. The offset row, which includes both, is met.
-* 10 MS/s. The stretch conversion row misses at tt, ss_cold and ss_hot, as above.
+* 10 MS/s. The stretch conversion row misses at every corner, as above.
 * Run time. In the clean-clone CI run one offset sample took 30 s to 57 s against 30 s,
   and the model bench's block runs 3.5 to 3.9 minutes a corner against 3 minutes.
-
-* Logic setup. With the comparator at its 6 ns row limit, cmp reaches the SAR registers
-  0.072 ns late at the flow's slow corner, because clk_cmp leaves the routed logic
-  1.61 ns after clk where the plan assumed 0.8 ns. With the extracted comparator's
-  1.15 ns the path has about 4.8 ns to spare (``doc/records/flow.rst``).
 
 The model rows are met at all four corners in the runs above, with 59.18 dB of SNDR at
 ff_hot against the 59 dB stretch. The error budget puts ss_cold under the stretch once

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. The reviewers had the
 requirements and the plan only, and each finding below came with a failing case
 worked by hand. The plan already carries every fix. The last column names the test
-or run that covers the finding, and what it showed.
+or run that covers the finding, and what it showed. A second review of the
+signed-off converter found R17 to R22. R17 and R19 are not mended yet, and both
+stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +181,61 @@ Its findings and the fixes made for them are below.
      - Benches instantiate the cells, and ``benches/sources.inc`` holds the source
        networks for every deck.
      - ``make record-ron``, rerun from the cells (``doc/records/switch_ron.rst``).
+   * - R17
+     - At ff, 1.62 V, 125 C the off LVT PMOS devices on the floating DAC tops, the
+       plates and node X leak, so the tone keeps almost none of its SNDR margin and
+       an over-range input arriving mid-conversion moves a near-zero code by 15 LSB.
+       No locked corner reached that crossing.
+     - high
+     - The crossing is the fifth locked corner, ``ff_low_hot``, so every row without
+       its own corners runs there. The leakage is not mended.
+     - Every ``signoff run signoff/sar_adc.toml`` runs the conversion, the stretch
+       and the model bench at ``ff_low_hot``. The leakage, the over-range row and the
+       rows that miss there are listed in ``signoff/pending``.
+   * - R18
+     - ``flow_setup`` was -0.072 ns, because clk_cmp left the routed logic 1.61 ns
+       after clk and the comparator kept only 5.93 ns of its 6 ns.
+     - high
+     - A ``dfxtp_4`` in ``sar_core``, clocked from the clock pin, retimes ``cmp_en``,
+       which the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock
+       net at ss_cold and stays high one whole clock.
+     - The ``flow`` bench: setup slack +0.26 ns at the slow corner with cmp 1.05 ns +
+       6.0 ns after the edge (``doc/records/flow.rst``). The logic bench checks that
+       ``cmp_en`` moves only on falling edges and that clk_cmp stays high at least one
+       clock (``enable_edges``, ``clock_high``). The conversion rows at every corner
+       run the transistor flip-flop.
+   * - R19
+     - On the same 64 sample instants the model's SNDR is 2.2 dB above the
+       transistors' at ss_cold and 3.3 dB above at ff, 1.62 V, 125 C, and the eight
+       held inputs of the agreement row do not show it.
+     - high
+     - Not built. The tone record and the model's drift are listed in
+       ``signoff/pending``.
+     - Nothing yet.
+   * - R20
+     - ``make convert`` failed on a fresh clone, since nothing had drawn the
+       comparator, and CI never ran it.
+     - medium
+     - ``convert`` depends on the layout, and ``.ci/run`` runs ``make convert`` and
+       then ``make check``, the README's two commands.
+     - ``.ci/run`` on a clean clone.
+   * - R21
+     - The offset sigma rose from 2.58 mV on the schematic to 4.04 mV with the
+       extracted comparator, untraced.
+     - medium
+     - Traced by device group. The latch stage's share doubled because the drawn
+       latch decided in 261 ps against 147 ps, with about 10 fF of wiring on each
+       latch node. The latch is redrawn with 6.7 fF a node and equal clk_cmp
+       coupling on both, and decides in 229 ps.
+     - ``make record-offset`` on both netlists (``doc/records/offset_trace.rst``):
+       the block's offset sigma is 2.86 mV drawn against 2.18 mV on the schematic,
+       from 3.15 mV with the first drawing. The ``offset_sigma`` row runs the redrawn
+       comparator.
+   * - R22
+     - Every d_cosim bridge delayed its output by the slowest clock-to-output,
+       2.80 ns, so the benches' frame was not the routed logic's.
+     - low
+     - Each port group has its own delay from the flow's slow corner
+       (``benches/sar_ctrl.inc``).
+     - The conversion rows and the 10 MS/s stretch, traced at tt in
+       ``doc/records/stretch.rst``.

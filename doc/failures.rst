@@ -254,3 +254,49 @@ show.
 
 Fix: not made. The stretch row gates nothing and the miss is listed in
 ``signoff/pending``.
+
+Comparator clock from the logic
+-------------------------------
+
+With clk_cmp as a register output of the routed logic, the comparator's 6 ns and the
+path from cmp to the SAR registers did not fit in one clock. clk_cmp left the logic
+1.61 ns after clk at the slow corner, and fourteen flow, constraint and RTL variants
+came no closer than -0.065 ns of setup slack. A clock gate would have given clk_cmp only
+the high half of clk, 4.17 ns, and reset the StrongARM before its 6 ns.
+
+Fix: a ``dfxtp_4`` in ``sar_core`` clocked from the clock pin retimes ``cmp_en``, which
+the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock net at ss_cold
+and is high for one whole clock, and the setup slack is +0.26 ns
+(``doc/records/flow.rst``).
+
+10 MS/s with each port group's own delay
+----------------------------------------
+
+Once each bridge took its own port group's delay and the comparator clock came from the
+flip-flop in ``sar_core``, the 10 MS/s stretch at tt went from 2.1 to 84.4 LSB. The
+comparator now fires about 0.3 ns after the edge, while rst still arrives 2.42 ns after
+the falling edge and the DAC lines 2.77 ns after the rising edge, so at a 4.17 ns clock
+the sign is decided before the top reset opens and the DAC has 1.4 ns to settle. At
+ss_cold comparator clocks go missing as well. There ``cmp_en`` arrives 1.77 ns after the
+falling edge, 0.31 ns before the rising edge, which is less than the flip-flop's 0.39 ns
+setup time in the slow Liberty.
+
+Fix: not made. The stretch row gates nothing, the trace is in
+``doc/records/stretch.rst``, and the miss is listed in ``signoff/pending``. The
+conversion deck lets the residue search fail, so that a conversion with missing
+comparator clocks is judged by its codes.
+
+Wiring on the latch nodes
+-------------------------
+
+The offset sigma of the converter rose from 2.58 mV with the schematic comparator to
+4.04 mV with the drawn one. Traced by device group, most of the rise was the latch
+stage's. The latch nodes ran to metal3 columns at 5.2 um from the centre and past the
+output latch, which put 10.4 fF of wiring on each, and the drawn latch decided in
+261 ps against 147 ps. The latch's own offset is divided by the preamp's gain at the
+decision, 8.7 there against 11.0.
+
+Fix: the cross-coupled devices stand next to the latch tail, the latch columns drop
+straight onto the inverter inputs of an upside-down output latch, and the clk_cmp
+coupling of the two latch nodes is equal to 0.01 fF. The wiring is 6.7 fF a node, the
+decision 229 ps and the block's offset sigma 2.86 mV (``doc/records/offset_trace.rst``).

@@ -6,7 +6,8 @@ namespace eval flow {
         slow sky130_fd_sc_hd__ss_n40C_1v60.lib
         fast sky130_fd_sc_hd__ff_n40C_1v95.lib
     }
-    variable analog_outputs {ph1 ph1e ph2 rst clk_cmp up[*] dn[*]}
+    variable analog_outputs {ph1 ph1e ph2 rst up[*] dn[*]}
+    variable port_groups {cmp_en ph1 ph1e ph2 rst up dn}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
@@ -177,8 +178,8 @@ proc flow::paths {report} {
 }
 
 # Measure a path from its launching clock edge
-# For an output port that is the arrival at the port. For a path that starts at a port
-# timed from the forwarded comparator clock, it is that clock's arrival at clk_cmp.
+# The figure is the arrival at the output port less the time of the launching edge, so a
+# path launched on the falling edge counts from that edge.
 proc flow::clock_to_output {path} {
     variable number
     if {![regexp -line {^Startpoint: (\S+)} $path -> start]
@@ -188,13 +189,6 @@ proc flow::clock_to_output {path} {
     if {![regexp -line "^\\s*$number\\s+($number)\\s+clock (\\S+) \\((rise|fall) edge\\)\$" \
             $path -> edge clock]} {
         error "flow: no launching clock edge in the path to $end"
-    }
-    if {[string match "*input port clocked by clk_cmp*" $path]} {
-        if {![regexp -line "^\\s*($number)\\s+$number\\s+clock network delay \\(propagated\\)\$" \
-                $path -> delay]} {
-            error "flow: no forwarded clock delay in the path from $start"
-        }
-        return [list [format %.4f $delay] "clk_cmp (forwarded clock)" clk_cmp]
     }
     set port [literal $end]
     if {![regexp -line "^\\s*$number\\s+($number) \[\\^v\] $port \\(out\\)\$" $path -> arrival]} {
@@ -208,36 +202,80 @@ proc flow::clock_to_output {path} {
     return [list [format %.4f [expr {$arrival - $edge}]] "$start/$pin ($cell)" $end]
 }
 
-# Take the slowest analog output
-proc flow::worst_clock_to_output {report} {
-    set worst ""
+# Name the port group of an output
+proc flow::port_group {port} {
+    variable port_groups
+    regsub {\[[0-9]+\]$} $port {} group
+    if {$group ni $port_groups} {
+        error "flow: output $port is in no port group"
+    }
+    return $group
+}
+
+# Take the slowest output of each port group
+# Every group must have a path, and the result lists the groups in their own order.
+proc flow::group_clock_to_output {report} {
+    variable port_groups
+    set worst [dict create]
     foreach path [paths $report] {
         set measured [clock_to_output $path]
+        set group [port_group [lindex $measured 2]]
+        if {![dict exists $worst $group] || [lindex $measured 0] > [lindex [dict get $worst $group] 0]} {
+            dict set worst $group $measured
+        }
+    }
+    set ordered [dict create]
+    foreach group $port_groups {
+        if {![dict exists $worst $group]} {
+            error "flow: no path to the $group outputs in the timing report"
+        }
+        dict set ordered $group [dict get $worst $group]
+    }
+    return $ordered
+}
+
+# Take the slowest output of all
+proc flow::worst_clock_to_output {groups} {
+    set worst ""
+    dict for {group measured} $groups {
         if {$worst eq "" || [lindex $measured 0] > [lindex $worst 0]} {
             set worst $measured
         }
     }
     if {$worst eq ""} {
-        error "flow: no analog output paths in the timing report"
+        error "flow: no output paths in the timing report"
     }
     return $worst
 }
 
+# Print the clock-to-output figures
+# clock_to_output_ns is the slowest of all, then each group follows under its own name.
+proc flow::output_figures {groups} {
+    set worst [worst_clock_to_output $groups]
+    set lines [list [format "clock_to_output_ns = %.4f" [lindex $worst 0]]]
+    dict for {group measured} $groups {
+        lappend lines [format "clock_to_output_%s_ns = %.4f" $group [lindex $measured 0]]
+    }
+    return [join $lines \n]
+}
+
 # Write the timing script of one corner
-proc flow::sta_script {library results sdc report} {
+proc flow::sta_script {corner library results sdc report} {
     variable analog_outputs
     return [join [list \
         "read_liberty $library" \
         "read_verilog $results/6_final.v" \
         "link_design sar_ctrl" \
         "read_spef $results/6_final.spef" \
-        "set one_corner 1" \
+        "set sta_corner $corner" \
         "read_sdc $sdc" \
         "set_propagated_clock \[all_clocks\]" \
         "check_setup -verbose > $report.check" \
         "report_worst_slack -max -digits 4 > $report.slack" \
         "report_worst_slack -min -digits 4 >> $report.slack" \
-        "report_checks -path_delay max -from \[get_ports cmp\] -format full_clock_expanded -digits 4 > $report.paths" \
+        "report_checks -path_delay max -from \[get_ports cmp\] -format full_clock_expanded -digits 4 > $report.cmp" \
+        "report_checks -path_delay min -from \[get_ports cmp\] -format full_clock_expanded -digits 4 >> $report.cmp" \
+        "report_checks -path_delay max -to \[get_ports cmp_en\] -format full_clock_expanded -digits 4 > $report.paths" \
         "foreach port \[get_ports {$analog_outputs}\] {" \
         "    report_checks -path_delay max -to \$port -format full_clock_expanded -digits 4 >> $report.paths" \
         "}" \
@@ -295,7 +333,7 @@ proc flow::main {work} {
         set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $libraries $corner]]
         set report [file join $reports sta_$corner]
         set script [file join $work sta_$corner.tcl]
-        write_file $script [sta_script $library $results [file join $root flow constraint.sdc] $report]
+        write_file $script [sta_script $corner $library $results [file join $root flow constraint.sdc] $report]
         puts "flow: timing the $corner corner"
         if {[catch {exec sta -no_init -exit $script > [file join $logs sta_$corner.log] 2>@1}]} {
             error "flow: OpenSTA failed at the $corner corner, see [file join $logs sta_$corner.log]"
@@ -307,7 +345,7 @@ proc flow::main {work} {
     }
     lassign [worst_of_corners $slacks max] setup
     lassign [worst_of_corners $slacks min] hold
-    set output [worst_clock_to_output [read_report [file join $reports sta_slow.paths]]]
+    set groups [group_clock_to_output [read_report [file join $reports sta_slow.paths]]]
 
     # Read the flow's own reports
     set route_log [read_report [file join $logs 5_2_route.log]]
@@ -324,13 +362,15 @@ proc flow::main {work} {
     lassign [logic_power_mw [read_report [file join $reports 6_finish.rpt]]] power_corner power
 
     puts "flow: power at the $power_corner corner and 120 MHz, with OpenSTA's default input activity of 0.1 propagated"
-    puts "flow: slowest analog output [lindex $output 2] from [lindex $output 1]"
+    dict for {group measured} $groups {
+        puts "flow: slowest $group output at the slow corner is [lindex $measured 2] from [lindex $measured 1]"
+    }
     puts "route_violations = $drc"
     puts "antenna_violations = $antennas"
     puts "setup_slack_ns = $setup"
     puts "hold_slack_ns = $hold"
     puts [format "logic_power_mw = %.4f" $power]
-    puts [format "clock_to_output_ns = %.4f" [lindex $output 0]]
+    puts [output_figures $groups]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

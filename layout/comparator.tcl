@@ -14,14 +14,16 @@ set cells {}
 # Trunk columns on metal3
 # Each p net mirrors its n net about the centre line. The preamp inputs and
 # outputs take the columns nearest their devices, with a clear column between
-# them, and nets whose spans never overlap share a column. The latch tail node
-# and the set nets have no column, since one track joins their pins.
+# them, and nets whose spans never overlap share a column. The latch nodes drop
+# straight onto the inverter inputs of the output latch at 1.125 um. The latch
+# tail node and the set nets have no column, since one track joins their pins.
 set trunks [dict create tail 0 clk_cmp 0 conn_b 0 common "" set_p "" set_n "" ring ""]
 foreach {left right x} {
     cmpp cmpn 1.0
+    latch_p latch_n 1.125
     gate_p gate_n 1.89
     amp_p amp_n 3.78  drain_p drain_n 3.78  outp outn 3.9
-    latch_p latch_n 5.2  vcmc ph1e_b 5.2
+    vcmc ph1e_b 5.2
     ibias {} 6.0
     vss vdd 9.6
 } {
@@ -58,12 +60,12 @@ proc device {type parameters x y} {
 # Draw one row of transistors between its tracks
 # Each device is {type w l nf x source_drain_nets gate_nets}. Strips drop to the
 # tracks below, gates rise to the tracks above, and "-" leaves one open. Nets
-# grouped in one track element share it and must run to opposite sides, and
-# "ring" is the supply of the row's own guard ring. The generator centres the
-# diffusion 0.155 um (NMOS) or 0.1775 um (PMOS) below the cell origin when the
-# bottom gate contact is left out. Metal1 covers only the lowest fifth of each
-# strip, because metal1 along the whole strip loads the preamp outputs and the
-# latch nodes.
+# grouped in one track element share it and must not overlap, an empty element
+# leaves a track free, and "ring" is the supply of the row's own guard ring. The
+# generator centres the diffusion 0.155 um (NMOS) or 0.1775 um (PMOS) below the
+# cell origin when the bottom gate contact is left out. Metal1 covers only the
+# lowest fifth of each strip, because metal1 along the whole strip loads the
+# preamp outputs and the latch nodes.
 proc row {top devices below above} {
     set wmax 0
     foreach device $devices {set wmax [expr {max($wmax, [lindex $device 1])}]}
@@ -245,17 +247,24 @@ puts "comparator: drawing the latch NMOS"
 
 # StrongARM input pair, latch tail and cross-coupled NMOS in one row
 # Each input device has two fingers, one each way round, with its drain in the
-# middle. The p half of the latch mirrors the n half.
+# middle. The p half of the latch mirrors the n half. The cross-coupled pair
+# stands beside the tail, so that each gate reaches the far latch column over
+# 3 um of track.
+# The two gate tracks must cross, so one lies above the other with a free track
+# between them, and clk_cmp runs on the top track, whose gate risers pass both.
+# Either latch node then sees the same load from clk_cmp to within 0.05 fF. The
+# latch nodes start each decision from the kick of the clk_cmp edge, and 0.2 fF
+# of difference costs about 0.1 ns on one side.
 set ring_top [expr {$ring_bottom - 1.5}]
 set top [expr {$ring_top - 0.5}]
 set top [row $top [list \
-    [list $nfet 2 0.15 1 -4 {latch_p drain_p} latch_n] \
-    [list $nfet 2 0.3 2 -2.3 {common drain_p common} {amp_p amp_p}] \
+    [list $nfet 2 0.3 2 -3.75 {common drain_p common} {amp_p amp_p}] \
+    [list $nfet 2 0.15 1 -1.95 {drain_p latch_p} latch_n] \
     [list $nfet 2 0.15 1 -0.6 {ring common} clk_cmp] \
     [list $nfet 2 0.15 1 0.6 {common ring} clk_cmp] \
-    [list $nfet 2 0.3 2 2.3 {common drain_n common} {amp_n amp_n}] \
-    [list $nfet 2 0.15 1 4 {drain_n latch_n} latch_p]] \
-    {common {drain_p drain_n} ring {latch_p latch_n}} {{amp_p amp_n} latch_n clk_cmp latch_p}]
+    [list $nfet 2 0.15 1 1.95 {latch_n drain_n} latch_p] \
+    [list $nfet 2 0.3 2 3.75 {common drain_n common} {amp_n amp_n}]] \
+    {{latch_p latch_n} {drain_p drain_n} common ring} {latch_p {} latch_n {} {amp_p amp_n clk_cmp}}]
 set ring_bottom [expr {$top + 0.3}]
 ring -10.2 $ring_bottom 10.2 $ring_top psub
 tie vss -9.0 $ring_top
@@ -263,17 +272,20 @@ tie vss -9.0 $ring_top
 puts "comparator: drawing the latch PMOS"
 
 # Latch PMOS and reset switches in one row
+# The cross-coupled pair is in the middle, and its gate tracks cross in the
+# opposite order to those of the NMOS row, which evens out the load of the two
+# latch nodes. The clk_cmp track is on top, clear of the crossing.
 set pfet sky130_fd_pr__pfet_01v8
-set ring_top [expr {$ring_bottom - 2.5}]
+set ring_top [expr {$ring_bottom - 1.5}]
 set top [expr {$ring_top - 0.5}]
 set top [row $top [list \
-    [list $pfet 1 0.15 1 -4.2 {latch_p ring} clk_cmp] \
-    [list $pfet 2 0.15 1 -2.7 {latch_p ring} latch_n] \
-    [list $pfet 1 0.15 1 -1.2 {drain_p ring} clk_cmp] \
-    [list $pfet 1 0.15 1 1.2 {ring drain_n} clk_cmp] \
-    [list $pfet 2 0.15 1 2.7 {ring latch_n} latch_p] \
-    [list $pfet 1 0.15 1 4.2 {ring latch_n} clk_cmp]] \
-    {{latch_p latch_n} {drain_p drain_n} ring} {latch_n clk_cmp latch_p}]
+    [list $pfet 1 0.15 1 -4.2 {drain_p ring} clk_cmp] \
+    [list $pfet 1 0.15 1 -2.7 {latch_p ring} clk_cmp] \
+    [list $pfet 2 0.15 1 -1.2 {latch_p ring} latch_n] \
+    [list $pfet 2 0.15 1 1.2 {ring latch_n} latch_p] \
+    [list $pfet 1 0.15 1 2.7 {ring latch_n} clk_cmp] \
+    [list $pfet 1 0.15 1 4.2 {ring drain_n} clk_cmp]] \
+    {{latch_p latch_n} {drain_p drain_n} ring} {latch_n {} latch_p {} clk_cmp}]
 set ring_bottom [expr {$top + 0.3}]
 ring -10.2 $ring_bottom 10.2 $ring_top nwell
 tie vdd 9.0 $ring_top
@@ -281,15 +293,16 @@ tie vdd 9.0 $ring_top
 puts "comparator: placing the output latch"
 
 # Output latch from kit cells, taps between them
-# The n side is the p side flipped about the centre line. Pins rise or drop on
-# metal3 to a track above or below the row, given as {x y pin track
-# flipped_track}. Each set net crosses over the row on its own track, straight
-# to the NOR input on the far side. Each output rises to its column beside its
-# NOR and drops to the other NOR's input. A vss track screens the NOR inputs
-# from the latch nodes on the lowest track.
-set base [expr {$ring_bottom - 2.5 - 0.3 - 0.5 * 3 - 2.72}]
-set pins(sky130_fd_sc_hd__inv_1) {{0.485 1.195 A -4 -4} {0.935 2.1 Y 1 2}}
-set pins(sky130_fd_sc_hd__nor2_1) {{0.26 1.15 B -2 -1} {1.12 1.2 A 2 1} {0.26 2.0 Y 3 3}}
+# The row stands upside down, vss rail on top, so that the inverter inputs rise
+# straight into the latch columns on the highest track. The n side is the p side
+# flipped about the centre line. Pins rise or drop on metal3 to a track above or
+# below the row, given as {x y pin track flipped_track} with y taken from the
+# bottom of the placed cell. Each set net crosses under the row on its own track,
+# straight to the NOR input on the far side. Each output drops to its column
+# beside its NOR and rises to the other NOR's input.
+set base [expr {$ring_bottom - 1.0 - 0.3 - 0.5 * 3 - 2.72}]
+set pins(sky130_fd_sc_hd__inv_1) {{0.485 1.525 A 3 3} {0.935 0.62 Y -1 -2}}
+set pins(sky130_fd_sc_hd__nor2_1) {{0.26 1.57 B 2 1} {1.12 1.52 A -2 -1} {0.26 0.72 Y -3 -3}}
 set x -3.91
 foreach {cell flip nets} {
     tapvpwrvgnd_1 0 {} nor2_1 0 {A set_n B outn Y outp} tapvpwrvgnd_1 0 {}
@@ -298,10 +311,11 @@ foreach {cell flip nets} {
 } {
     set cell sky130_fd_sc_hd__$cell
     set width [expr {($cell eq "sky130_fd_sc_hd__tapvpwrvgnd_1") ? 0.46 : 1.38}]
+    set cell_top [expr {$base + 2.72}]
     if {$flip} {
-        getcell $cell h child 0 0 parent [expr {$x + $width}]um ${base}um
+        getcell $cell 180 child 0 0 parent [expr {$x + $width}]um ${cell_top}um
     } else {
-        getcell $cell child 0 0 parent ${x}um ${base}um
+        getcell $cell v child 0 0 parent ${x}um ${cell_top}um
     }
     if {[info exists pins($cell)]} {
         foreach pin $pins($cell) {
@@ -327,13 +341,9 @@ foreach {cell flip nets} {
 }
 
 # Rails to the supply trunks
-lappend vias [list 1 -3.6 $base] [list 1 [expr {$x - 0.3}] [expr {$base + 2.72}]]
-connect vss -3.6 $base
-connect vdd [expr {$x - 0.3}] [expr {$base + 2.72}]
-
-# Screen between the NOR inputs and the latch nodes
-connect vss -5.4 [expr {$base - 1.6}]
-connect vss 5.4 [expr {$base - 1.6}]
+lappend vias [list 1 -3.6 [expr {$base + 2.72}]] [list 1 [expr {$x - 0.3}] $base]
+connect vss -3.6 [expr {$base + 2.72}]
+connect vdd [expr {$x - 0.3}] $base
 
 puts "comparator: wiring the tracks and trunks"
 

@@ -178,9 +178,9 @@ module sar_adc_analog (
     end
 
     // Decide on each comparator clock
-    // The decision lands after the logic's clock-to-output and the regeneration time. One
-    // that is not done before clk_cmp falls a clock later is lost, and cmp keeps the last
-    // decision, as the output latch does.
+    // The decision lands after the clock flip-flop's delay and the regeneration time. One
+    // that is not done a clock later is lost, and cmp keeps the last decision, as the
+    // output latch does.
     always @(posedge clk_cmp) begin : decide
         real    difference;
         real    overdrive;
@@ -218,7 +218,7 @@ module sar_adc_model (
     output logic       valid
 );
 
-    logic       ph1, ph1e, ph2, rst, clk_cmp, cmp;
+    logic       ph1, ph1e, ph2, rst, cmp_en, clk_cmp, cmp;
     logic [8:0] up, dn;
 
     sar_ctrl control (
@@ -229,12 +229,17 @@ module sar_adc_model (
         .ph1e    (ph1e),
         .ph2     (ph2),
         .rst     (rst),
-        .clk_cmp (clk_cmp),
+        .cmp_en  (cmp_en),
         .up      (up),
         .dn      (dn),
         .data    (data),
         .valid   (valid)
     );
+
+    // Clock the comparator from the core's flip-flop
+    // Its delay from clk is counted in the decision time.
+    always_ff @(posedge clk)
+        clk_cmp <= cmp_en;
 
     sar_adc_analog analog (
         .vin       (vin),

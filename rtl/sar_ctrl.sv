@@ -8,7 +8,7 @@ module sar_ctrl (
     output logic       ph1e,
     output logic       ph2,
     output logic       rst,
-    output logic       clk_cmp,
+    output logic       cmp_en,
     output logic [8:0] up,
     output logic [8:0] dn,
     output logic [9:0] data,
@@ -74,10 +74,13 @@ module sar_ctrl (
         else if (edge_count == 5'd2)     ph2 <= 1'b1;
         else if (edge_count == LAST - 5'd1) ph2 <= 1'b0;
 
-    // Clock the comparator on edges 4, 6, ... 22
-    always_ff @(posedge clk or negedge run_n)
-        if (!run_n) clk_cmp <= 1'b0;
-        else        clk_cmp <= (edge_count >= 5'd3) && (edge_count <= 5'd21) && edge_count[0];
+    // Enable the comparator clock for edges 4, 6, ... 22
+    // A flip-flop in sar_core clocked from the clock pin turns cmp_en into clk_cmp, so the
+    // comparator fires within one flip-flop delay of clk and keeps a whole clock to decide.
+    // cmp_en is set on the falling edge before, half a clock ahead of that flip-flop.
+    always_ff @(negedge clk or negedge run_n)
+        if (!run_n) cmp_en <= 1'b0;
+        else        cmp_en <= (edge_count >= 5'd3) && (edge_count <= 5'd21) && edge_count[0];
 
     // Keep the trial bit where the comparator agrees with the sign
     assign kept   = magnitude | ((cmp == sign) ? trial : '0);

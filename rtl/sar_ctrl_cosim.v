@@ -17,7 +17,7 @@ module sar_ctrl_cosim (
         .ph1e    (out_analog[1]),
         .ph2     (out_analog[2]),
         .rst     (out_analog[3]),
-        .clk_cmp (out_analog[4]),
+        .cmp_en  (out_analog[4]),
         .up      (out_analog[13:5]),
         .dn      (out_analog[22:14]),
         .data    (out_data[9:0]),

@@ -13,7 +13,7 @@ module sar_ctrl_reset_tb;
     logic       rst_n;
     logic       cmp;
     logic       comparator_live;
-    logic       ph1, ph1e, ph2, rst, clk_cmp;
+    logic       ph1, ph1e, ph2, rst, cmp_en, clk_cmp;
     logic [8:0] up, dn;
     logic [9:0] data;
     logic       valid;
@@ -33,7 +33,7 @@ module sar_ctrl_reset_tb;
         .ph1e    (ph1e),
         .ph2     (ph2),
         .rst     (rst),
-        .clk_cmp (clk_cmp),
+        .cmp_en  (cmp_en),
         .up      (up),
         .dn      (dn),
         .data    (data),
@@ -46,6 +46,9 @@ module sar_ctrl_reset_tb;
         #(HALF_PERIOD);
         if (clock_on) clk = ~clk;
     end
+
+    // Clock the comparator as the flip-flop in sar_core does
+    always @(posedge clk) clk_cmp <= cmp_en;
 
     // Answer each comparator clock with a random decision
     always @(posedge clk_cmp) begin
@@ -67,7 +70,7 @@ module sar_ctrl_reset_tb;
         if ($isunknown(ph1e))    count++;
         if ($isunknown(ph2))     count++;
         if ($isunknown(rst))     count++;
-        if ($isunknown(clk_cmp)) count++;
+        if ($isunknown(cmp_en))  count++;
         if ($isunknown(up))      count++;
         if ($isunknown(dn))      count++;
         if ($isunknown(data))    count++;
@@ -82,8 +85,8 @@ module sar_ctrl_reset_tb;
         checks++;
         if (count > 0) begin
             total += count;
-            if (total == count) $display("unknown: %0d outputs %0s at %0t ps: ph1 %b ph1e %b ph2 %b rst %b clk_cmp %b up %b dn %b data %b valid %b",
-                     count, when, $time, ph1, ph1e, ph2, rst, clk_cmp, up, dn, data, valid);
+            if (total == count) $display("unknown: %0d outputs %0s at %0t ps: ph1 %b ph1e %b ph2 %b rst %b cmp_en %b up %b dn %b data %b valid %b",
+                     count, when, $time, ph1, ph1e, ph2, rst, cmp_en, up, dn, data, valid);
         end
     endtask
 

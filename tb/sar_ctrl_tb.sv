@@ -31,6 +31,7 @@ module sar_ctrl_tb;
     wire       ph1e    = converter.ph1e;
     wire       ph2     = converter.ph2;
     wire       rst     = converter.rst;
+    wire       cmp_en  = converter.cmp_en;
     wire       clk_cmp = converter.clk_cmp;
     wire [8:0] up      = converter.up;
     wire [8:0] dn      = converter.dn;
@@ -39,6 +40,7 @@ module sar_ctrl_tb;
     integer ramp_codes, random_codes, ramp_coverage;
     integer sample_order, reset_order, both_sides;
     integer valid_pulses, track_state, frame_timing, dac_bits, stalls;
+    integer enable_edges, clock_high;
 
     integer seed;
     string  section;
@@ -49,6 +51,7 @@ module sar_ctrl_tb;
         ramp_codes = 0; random_codes = 0; ramp_coverage = 0;
         sample_order = 0; reset_order = 0; both_sides = 0;
         valid_pulses = 0; track_state = 0; frame_timing = 0; dac_bits = 0; stalls = 0;
+        enable_edges = 0; clock_high = 0;
         frames = 0; ramp_frames = 0; random_frames = 0; resets = 0;
         section = "start";
         for (int code = 0; code < 1024; code++) seen[code] = 1'b0;
@@ -121,14 +124,16 @@ module sar_ctrl_tb;
 
     // Frame table
 
-    // Expected {ph1, ph1e, ph2, rst, clk_cmp, valid} in half period p after edge p/2
-    function automatic logic [5:0] expected_phases(input integer p);
+    // Expected {ph1, ph1e, ph2, rst, cmp_en, clk_cmp, valid} in half period p after edge p/2
+    // cmp_en is high from the falling edge after 3, 5, ... 21 to the next falling edge.
+    function automatic logic [6:0] expected_phases(input integer p);
         integer n;
         n = p / 2;
         return {p >= 47 || p <= 4,
                 p >= 47 || p <= 3,
                 p >= 6 && p <= 45,
                 p >= 47 || p <= 6,
+                p >= 7 && p <= 44 && (p % 4 == 3 || p % 4 == 0),
                 n >= 4 && n <= 22 && n % 2 == 0,
                 p >= 46};
     endfunction
@@ -151,13 +156,48 @@ module sar_ctrl_tb;
 
     always @(posedge valid) pulses++;
 
+    // Note the first rising edge in reset
+    // The flip-flop in sar_core has no reset, so clk_cmp may stay high until that edge.
+    logic comparator_stopped;
+    initial comparator_stopped = 1'b0;
+    always @(negedge rst_n) comparator_stopped = 1'b0;
+    always @(posedge clk) if (rst_n !== 1'b1) comparator_stopped = 1'b1;
+
     // Check the track state of reset and of the time before the first sample
     task automatic check_track_state(input string when);
-        if ({ph1, ph1e, rst} !== 3'b111 || {ph2, clk_cmp} !== 2'b00 || up !== '0 || dn !== '0)
+        if ({ph1, ph1e, rst} !== 3'b111 || {ph2, cmp_en} !== 2'b00 || up !== '0 || dn !== '0
+                || (comparator_stopped && clk_cmp !== 1'b0))
             fail(track_state, "track_state",
-                 $sformatf("%0s: ph1 %b ph1e %b rst %b ph2 %b clk_cmp %b up %b dn %b",
-                           when, ph1, ph1e, rst, ph2, clk_cmp, up, dn));
+                 $sformatf("%0s: ph1 %b ph1e %b rst %b ph2 %b cmp_en %b clk_cmp %b up %b dn %b",
+                           when, ph1, ph1e, rst, ph2, cmp_en, clk_cmp, up, dn));
     endtask
+
+    // Comparator clock
+
+    realtime clk_rose, clk_fell, clock_period, clk_cmp_rose;
+    initial begin
+        clk_rose = -1.0; clk_fell = -1.0; clock_period = -1.0; clk_cmp_rose = -1.0;
+    end
+
+    always @(posedge clk) begin
+        if (clk_rose >= 0.0) clock_period = $realtime - clk_rose;
+        clk_rose = $realtime;
+    end
+    always @(negedge clk) clk_fell = $realtime;
+
+    // Check that cmp_en moves only on falling edges of clk
+    // Reset clears it at once, which is left out.
+    always @(cmp_en)
+        if (rst_n === 1'b1 && !(clk === 1'b0 && $realtime == clk_fell))
+            fail(enable_edges, "enable_edges", $sformatf("cmp_en went to %b away from a falling edge", cmp_en));
+
+    // Check that clk_cmp stays high at least one clock period
+    // The comparator decides and its output latch settles while clk_cmp is high.
+    always @(posedge clk_cmp) clk_cmp_rose = $realtime;
+    always @(negedge clk_cmp)
+        if (clk_cmp_rose >= 0.0 && $realtime - clk_cmp_rose < clock_period)
+            fail(clock_high, "clock_high",
+                 $sformatf("clk_cmp high %.3f ps, clock period %.3f ps", $realtime - clk_cmp_rose, clock_period));
 
     // Check the DAC bits of half period p
     // After capture edge c (5, 7, ... 21) one side holds the kept bits and trial bit 8 - (c - 5) / 2.
@@ -194,7 +234,7 @@ module sar_ctrl_tb;
     // Sample every half period, a quarter period after the edge
     always @(clk) begin
         logic rising;
-        logic [5:0] expected, actual;
+        logic [6:0] expected, actual;
         rising = clk;
         #(HALF_PERIOD / 2);
 
@@ -226,10 +266,11 @@ module sar_ctrl_tb;
 
         if (rst_n === 1'b1 && synced) begin
             expected = expected_phases(position);
-            actual = {ph1, ph1e, ph2, rst, clk_cmp, valid};
+            actual = {ph1, ph1e, ph2, rst, cmp_en, clk_cmp, valid};
             if (actual !== expected)
                 fail(frame_timing, "frame_timing",
-                     $sformatf("half period %0d: ph1 ph1e ph2 rst clk_cmp valid %b, expected %b", position, actual, expected));
+                     $sformatf("half period %0d: ph1 ph1e ph2 rst cmp_en clk_cmp valid %b, expected %b",
+                               position, actual, expected));
             check_dac_bits(position);
             if (position == 46 && valid === 1'b1) check_code_bits();
 
@@ -340,7 +381,7 @@ module sar_ctrl_tb;
         for (int code = 0; code < 1024; code++)
             if (!seen[code]) ramp_coverage++;
         total = ramp_codes + random_codes + ramp_coverage + sample_order + reset_order + both_sides
-              + valid_pulses + track_state + frame_timing + dac_bits + stalls;
+              + valid_pulses + track_state + frame_timing + enable_edges + clock_high + dac_bits + stalls;
         $display("frames %0d (ramp %0d, random %0d), resets %0d", frames, ramp_frames, random_frames, resets);
         $display("check ramp_codes %0d", ramp_codes);
         $display("check random_codes %0d", random_codes);
@@ -351,6 +392,8 @@ module sar_ctrl_tb;
         $display("check valid_pulses %0d", valid_pulses);
         $display("check track_state %0d", track_state);
         $display("check frame_timing %0d", frame_timing);
+        $display("check enable_edges %0d", enable_edges);
+        $display("check clock_high %0d", clock_high);
         $display("check dac_bits %0d", dac_bits);
         $display("check stalls %0d", stalls);
         $display("failures = %0d", total);

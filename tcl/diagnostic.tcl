@@ -38,8 +38,8 @@ proc diagnostic::linear_core {core} {
     rewrite $core {
         {.subckt sar_core } {.subckt sar_core_linear }
         {.ends sar_core} {.ends sar_core_linear}
-        {xcompare cmpp cmpn vcmc ph1e_b conn_b clk_t ibias outp outn vdd vss comparator}
-        {xcompare copy_p copy_n vcmc vdd vss clk_t ibias outp outn vdd vss comparator
+        {xcompare cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd vss comparator}
+        {xcompare copy_p copy_n vcmc vdd vss clk_cmp ibias outp outn vdd vss comparator
 ecopy_p copy_p 0 cmpp 0 1
 ecopy_n copy_n 0 cmpn 0 1
 cnode_p cmpp vss 87f

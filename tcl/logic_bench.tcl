@@ -71,14 +71,16 @@ proc logic_bench::summary {text name prefix} {
 }
 
 # Compile and run one bench, returning its log text
-# A compile error, a nonzero exit of vvp or a missing log fails.
+# Only the module named after the bench is elaborated, so other top modules in the sources
+# (the model's converter) are left out. A compile error, a nonzero exit of vvp or a
+# missing log fails.
 proc logic_bench::simulate {dir name sources plusargs} {
     set image [file join $dir $name.vvp]
     set compile_log [file join $dir $name.compile.log]
     set run_log [file join $dir $name.log]
     file delete -force $image $run_log
 
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources >& $compile_log}]} {
+    if {[catch {exec iverilog -g2012 -s $name -o $image {*}$sources >& $compile_log}]} {
         error "logic_bench: $name does not compile, see $compile_log"
     }
     if {[catch {exec vvp -n $image {*}$plusargs >& $run_log}]} {

@@ -63,8 +63,8 @@ if {$u <= 0} {
 }
 
 # Run the comparator
-set run [block decision [file join $root benches model decision.sp]]
-set timing [figures::decision [figures::read_table [file join $run decision.txt] 4]]
+set run_decision [block decision [file join $root benches model decision.sp]]
+set timing [figures::decision [figures::read_table [file join $run_decision decision.txt] 4]]
 set run [block threshold [file join $root benches model threshold.sp]]
 set thresholds [figures::threshold [figures::read_table [file join $run threshold.txt] 2]]
 
@@ -78,14 +78,13 @@ foreach name {sampled_v preamp_out_v preamp_gain} {
     }
 }
 
-# Take the logic's clock-to-output from the bench's bridge
-set channel [open [file join $root benches sar_ctrl.inc] r]
-set text [read $channel]
-close $channel
-if {![regexp {d_cosim[^\n]*delay=([0-9.]+)n} $text -> clock_to_output]} {
-    puts stderr "model: no d_cosim delay in benches/sar_ctrl.inc"
+# Take the comparator clock's delay from the decision run
+set clock [figures::printed [file join $run_decision clock.txt]]
+if {![dict exists $clock clock_to_output_ns]} {
+    puts stderr "model: the decision run gave no clock_to_output_ns"
     exit 1
 }
+set clock_to_output [dict get $clock clock_to_output_ns]
 
 # Write the parameters, each with the run that made it
 set parameters [list \
@@ -117,7 +116,7 @@ lappend parameters \
     decision_1mv_ns [dict get $timing at_1mv_ns] decision \
     decision_tau_ns [dict get $timing tau_ns] decision \
     decision_floor_ns [dict get $timing floor_ns] decision \
-    clock_to_output_ns $clock_to_output "benches/sar_ctrl.inc" \
+    clock_to_output_ns $clock_to_output "decision, clock net to comparator clock" \
     ktc_sigma [dict get $noise sampled_v] "noise, .noise of the held difference in track" \
     comparator_sigma [expr {$u * [dict get $noise preamp_out_v] / [dict get $noise preamp_gain]}] \
         "noise, .noise of the preamp output over its gain, an estimate" \

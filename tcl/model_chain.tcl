@@ -75,7 +75,11 @@ proc chain::deck {frames} {
     append text "vph1e ph1e 0 pulse({vdd} 0 {t0 + 2*tc} {edge} {edge} {4.5*tc - edge} {7*tc})\n"
     append text "vph2 ph2 0 pulse(0 {vdd} {t0 + 3*tc} {edge} {edge} {3*tc - edge} {7*tc})\n"
     append text "vrst rst 0 pulse({vdd} 0 {t0 + 3.5*tc} {edge} {edge} {3*tc - edge} {7*tc})\n"
-    append text "vclk clk_cmp 0 0\n\n"
+    append text "vcmp_en cmp_en 0 0\n\n"
+
+    # Comparator clock, held low from one clock edge with cmp_en low
+    append text "* Clear the comparator clock flip-flop, whose operating point may hold either state\n"
+    append text "vclk clk 0 pwl(0 0 {edge} {vdd})\n\n"
 
     # DAC lines, from the code of each frame
     append text "* DAC codes\n"
@@ -99,7 +103,7 @@ proc chain::deck {frames} {
             append text "v$side$bit $side$bit 0 pwl($out)\n"
         }
     }
-    append text "\nxcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp\n"
+    append text "\nxcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en\n"
     append text "+ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp vdd 0 sar_core\n\n"
     append text ".save v(xcore.cmpp) v(xcore.cmpn)\n.option klu\n.tran 20p {tstop} 0 100p\n\n"
     append text ".control\nrun\nlet node = v(xcore.cmpp) - v(xcore.cmpn)\n"

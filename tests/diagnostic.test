@@ -4,7 +4,7 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file dirname [file normalize [info script]]]] tcl diagnostic.tcl]
 
-set core ".subckt sar_core a b\nxsample vinp vinn dacp dacn cmpp cmpn ph1_t ph1_b ph2_t ph2_b vdd vss sampler\nxcompare cmpp cmpn vcmc ph1e_b conn_b clk_t ibias outp outn vdd vss comparator\n.ends sar_core\n"
+set core ".subckt sar_core a b\nxsample vinp vinn dacp dacn cmpp cmpn ph1_t ph1_b ph2_t ph2_b vdd vss sampler\nxcompare cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd vss comparator\n.ends sar_core\n"
 set sampler ".subckt sampler a\nxinpn vinp ph1 bp vss nfet\nxdacpn dacp ph2 bp vss nfet\nxdacpp dacp ph2_b bp vdd pfet\nxdacnn dacn ph2 bn vss nfet\nxdacnp dacn ph2_b bn vdd pfet\n.ends\n"
 
 test diag-1.1 {linear core feeds the comparator from copies} -body {
@@ -13,7 +13,7 @@ test diag-1.1 {linear core feeds the comparator from copies} -body {
 } -result {1 1 1}
 
 test diag-1.2 {a changed comparator line fails} -body {
-    diagnostic::linear_core [string map {"conn_b clk_t" "clk_t"} $core]
+    diagnostic::linear_core [string map {"conn_b clk_cmp" "clk_cmp"} $core]
 } -returnCodes error -match glob -result {*found 0 times*}
 
 test diag-1.3 {a pattern found twice fails} -body {

@@ -26,13 +26,25 @@ proc path_named {end} {
     error "no path to $end"
 }
 
-proc worst_of_paths {args} {
+# Join the named paths of the case into one report, in the given order
+proc report_of {args} {
     set text ""
     foreach end $args {
         append text [path_named $end]
     }
-    lrange [flow::worst_clock_to_output $text] 0 2
+    return $text
 }
+
+# Read the worst of every group, as group and figure pairs
+proc group_figures {report} {
+    set figures {}
+    dict for {group measured} [flow::group_clock_to_output $report] {
+        lappend figures $group [lindex $measured 0]
+    }
+    return $figures
+}
+
+set all_ports {cmp_en ph1 ph1e ph2 rst up[8] up[3] dn[3] dn[0]}
 
 # Route violations
 test route-count "three entries are three violations" -body {
@@ -138,31 +150,95 @@ test check-setup-clean "an empty check_setup passes" -body {
 } -result ""
 
 # Clock-to-output
-test output-falling "a falling-edge output counts from its own edge" -body {
+test output-falling "a falling-edge output counts from its own edge, half a period in" -body {
+    lrange [flow::clock_to_output [path_named cmp_en]] 0 2
+} -result {1.7500 {cmp_en$_DFF_NN0_/Q (sky130_fd_sc_hd__dfrtn_1)} cmp_en}
+
+test output-inverted "an output launched through an inverted clock counts from the fall" -body {
     lrange [flow::clock_to_output [path_named ph1e]] 0 2
-} -result {2.3793 {ph1$_DFFE_NN1P_/Q (sky130_fd_sc_hd__dfstp_1)} ph1e}
+} -result {2.7500 {ph1$_DFFE_NN1P_/Q (sky130_fd_sc_hd__dfstp_1)} ph1e}
 
 test output-rising "a rising-edge output counts from zero" -body {
     lindex [flow::clock_to_output [path_named ph2]] 0
-} -result 1.6001
+} -result 1.8000
 
-test output-forwarded "the comparator clock is its own arrival at clk_cmp" -body {
-    lrange [flow::clock_to_output [path_named {up[8]$_DFFE_PN0P_}]] 0 2
-} -result {2.0970 {clk_cmp (forwarded clock)} clk_cmp}
+test output-swapped-edge "the launching edge is read from the path" -body {
+    set path [string map {"4.1665    4.1665   clock clk (fall edge)" "0.0000    0.0000   clock clk (rise edge)"} \
+        [path_named cmp_en]]
+    lindex [flow::clock_to_output $path] 0
+} -result 5.9165
 
-test output-worst "the slowest output wins in either order" -body {
-    list [worst_of_paths ph1e {up[8]$_DFFE_PN0P_}] [worst_of_paths {up[8]$_DFFE_PN0P_} ph1e] \
-        [lindex [worst_of_paths ph2 {up[8]$_DFFE_PN0P_}] 0] [lindex [worst_of_paths {up[8]$_DFFE_PN0P_} ph2] 0]
-} -result [list [list 2.3793 {ph1$_DFFE_NN1P_/Q (sky130_fd_sc_hd__dfstp_1)} ph1e] \
-    [list 2.3793 {ph1$_DFFE_NN1P_/Q (sky130_fd_sc_hd__dfstp_1)} ph1e] 2.0970 2.0970]
+test output-double "twice the delay to the port reads twice the figure" -body {
+    set path [string map {"0.0003    1.8000 v ph2 (out)" "0.0003    3.6000 v ph2 (out)"} [path_named ph2]]
+    lindex [flow::clock_to_output $path] 0
+} -result 3.6000
 
 test output-no-arrival "a path that never reaches its port fails" -body {
     flow::clock_to_output [string map {"ph2 (out)" "ph2_pad (out)"} [path_named ph2]]
 } -returnCodes error -result "flow: no arrival at output ph2"
 
-test output-empty "a report without paths fails" -body {
-    flow::worst_clock_to_output "No paths found.\n"
-} -returnCodes error -result "flow: no analog output paths in the timing report"
+test output-garbled "a garbled arrival fails" -body {
+    flow::clock_to_output [string map {"5.9165 ^ cmp_en (out)" "5.91x5 ^ cmp_en (out)"} [path_named cmp_en]]
+} -returnCodes error -result "flow: no arrival at output cmp_en"
+
+# Port groups
+test group-each "every group keeps its slowest output" -body {
+    group_figures [flow::read_report [file join $cases flow_paths.txt]]
+} -result {cmp_en 1.7500 ph1 2.5000 ph1e 2.7500 ph2 1.8000 rst 2.4000 up 2.7000 dn 2.9000}
+
+test group-orders "the slower bit of a group wins in either order" -body {
+    set forward [report_of cmp_en ph1 ph1e ph2 rst {up[8]} {up[3]} {dn[3]} {dn[0]}]
+    set backward [report_of {dn[0]} {dn[3]} {up[3]} {up[8]} rst ph2 ph1e ph1 cmp_en]
+    list [dict get [group_figures $forward] up] [dict get [group_figures $backward] up] \
+        [dict get [group_figures $forward] dn] [dict get [group_figures $backward] dn]
+} -result {2.7000 2.7000 2.9000 2.9000}
+
+test group-worst "the slowest of all is the worst group in either order" -body {
+    set forward [flow::group_clock_to_output [report_of {*}$all_ports]]
+    set backward [flow::group_clock_to_output [report_of {*}[lreverse $all_ports]]]
+    list [lrange [flow::worst_clock_to_output $forward] 0 2] [lindex [flow::worst_clock_to_output $backward] 0]
+} -result {{2.9000 {dn[0]$_DFFE_PN0P_/Q (sky130_fd_sc_hd__dfrtp_1)} {dn[0]}} 2.9000}
+
+test group-figures "the figures are named by group" -body {
+    flow::output_figures [flow::group_clock_to_output [flow::read_report [file join $cases flow_paths.txt]]]
+} -result "clock_to_output_ns = 2.9000
+clock_to_output_cmp_en_ns = 1.7500
+clock_to_output_ph1_ns = 2.5000
+clock_to_output_ph1e_ns = 2.7500
+clock_to_output_ph2_ns = 1.8000
+clock_to_output_rst_ns = 2.4000
+clock_to_output_up_ns = 2.7000
+clock_to_output_dn_ns = 2.9000"
+
+test group-missing "a report without one group fails" -body {
+    flow::group_clock_to_output [report_of cmp_en ph1 ph1e ph2 rst {up[8]} {up[3]}]
+} -returnCodes error -result "flow: no path to the dn outputs in the timing report"
+
+test group-empty "a report without paths fails" -body {
+    flow::group_clock_to_output "No paths found.\n"
+} -returnCodes error -result "flow: no path to the cmp_en outputs in the timing report"
+
+test group-unknown "an output outside the groups fails" -body {
+    set path [string map {"Endpoint: ph2 " "Endpoint: clk_cmp " "v ph2 (out)" "v clk_cmp (out)"} [path_named ph2]]
+    flow::group_clock_to_output "[report_of {*}$all_ports]$path"
+} -returnCodes error -result "flow: output clk_cmp is in no port group"
+
+test group-garbled "a garbled path in the report fails" -body {
+    set report [string map {"2.9000 v dn[0] (out)" "2.9000 v dn[0] (out"} [report_of {*}$all_ports]]
+    flow::group_clock_to_output $report
+} -returnCodes error -result "flow: no arrival at output dn\[0\]"
+
+# Timing script
+test sta-corner "the corner is named before the constraint is read" -body {
+    set lines [split [flow::sta_script slow ss.lib results constraint.sdc report] \n]
+    list [lsearch -exact $lines "set sta_corner slow"] [lsearch -exact $lines "read_sdc constraint.sdc"]
+} -result {4 5}
+
+test sta-outputs "cmp_en and every analog output are reported" -body {
+    set script [flow::sta_script fast ff.lib results constraint.sdc report]
+    list [regexp {report_checks -path_delay max -to \[get_ports cmp_en\]} $script] \
+        [regexp {get_ports \{ph1 ph1e ph2 rst up\[\*\] dn\[\*\]\}} $script]
+} -result {1 1}
 
 # Missing reports
 test report-missing "a missing report fails" -body {

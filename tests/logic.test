@@ -34,10 +34,10 @@ proc bench_log {rules total} {
 }
 
 # Counts
-test bench-pass "a clean bench log gives no failures over eleven rules" -body {
+test bench-pass "a clean bench log gives no failures over thirteen rules" -body {
     set result [bench_summary logic_bench_pass.txt]
     list [dict get $result total] [dict size [dict get $result rules]]
-} -result {0 11}
+} -result {0 13}
 
 test bench-failures "the failures are counted, with their rules" -body {
     set result [bench_summary logic_bench_failures.txt]
@@ -99,24 +99,38 @@ test reset-missing "a bench log read as the reset log fails" -body {
 set work [makeDirectory logic_work]
 
 test simulate-runs "a bench that ends through \$finish returns its log" -body {
-    set source [makeFile {module t; initial begin $display("failures = 0"); $finish; end endmodule} good.sv $work]
+    set source [makeFile {module good; initial begin $display("failures = 0"); $finish; end endmodule} good.sv $work]
     set text [logic_bench::simulate $work good [list $source] {}]
     regexp -line {^failures = 0$} $text
 } -result 1
 
+test simulate-top "only the bench's own module is elaborated" -body {
+    set source [makeFile {
+        module alone; initial begin $display("failures = 0"); $finish; end endmodule
+        module other; initial $fatal(1, "other top elaborated"); endmodule
+    } alone.sv $work]
+    set text [logic_bench::simulate $work alone [list $source] {}]
+    list [regexp -line {^failures = 0$} $text] [string match "*other top*" $text]
+} -result {1 0}
+
+test simulate-no-top "a bench without its module fails to compile" -body {
+    set source [makeFile {module other; initial $finish; endmodule} missing.sv $work]
+    logic_bench::simulate $work missing [list $source] {}
+} -returnCodes error -result "logic_bench: missing does not compile, see [file join $work missing.compile.log]"
+
 test simulate-compile "a compile error fails" -body {
-    set source [makeFile {module t; initial begin $display("x") end endmodule} broken.sv $work]
+    set source [makeFile {module broken; initial begin $display("x") end endmodule} broken.sv $work]
     logic_bench::simulate $work broken [list $source] {}
 } -returnCodes error -result "logic_bench: broken does not compile, see [file join $work broken.compile.log]"
 
 test simulate-crash "a fatal stop of vvp fails" -body {
-    set source [makeFile {module t; initial $fatal(1, "stopped"); endmodule} fatal.sv $work]
+    set source [makeFile {module fatal; initial $fatal(1, "stopped"); endmodule} fatal.sv $work]
     logic_bench::simulate $work fatal [list $source] {}
 } -returnCodes error -result "logic_bench: fatal stopped with an error, see [file join $work fatal.log]"
 
 test main-failure "the command exits nonzero when a bench does not compile" -setup {
     set saved $logic_bench::benches
-    makeFile {module t; initial begin $display("x") end endmodule} broken.sv $work
+    makeFile {module broken; initial begin $display("x") end endmodule} broken.sv $work
     set logic_bench::benches [list broken [list sources [list [file join $work broken.sv]] \
         plusargs {} figure failures prefix check]]
 } -body {

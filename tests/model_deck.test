@@ -4,8 +4,17 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl model_deck.tcl]
+source [file join $here .. tcl model_chain.tcl]
 set cases [file join $here cases]
 set library [file join $cases model_kit_cells.spice]
+
+# Read a whole file
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
 
 test stdcells-used {only the kit cells that the text uses are copied} -body {
     set out [model_deck::stdcells "xa a 0 0 vdd vdd y sky130_fd_sc_hd__buf_2" $library]
@@ -32,5 +41,36 @@ test inline-root {includes are put in place with the root mapped} -body {
     set text [model_deck::inline ".include \$ROOT/model_kit_cells.spice\nr1 a b 1k" $cases]
     list [regexp -all {\.subckt} $text] [string match "*r1 a b 1k*" $text]
 } -result {2 1}
+
+# Join continuation lines and return the fields of the first line that starts with word
+proc card {text word} {
+    set joined [regsub -all {\n\+} $text " "]
+    foreach line [split $joined \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq $word} {
+            return $fields
+        }
+    }
+    error "no $word line"
+}
+
+set core_text [slurp [file join $here .. cells sar_core.spice]]
+set chain_text [chain::deck [chain::frames]]
+
+test chain-core-ports {the chain deck connects every sar_core port, the clock and cmp_en in place} -body {
+    set ports [lrange [card $core_text .subckt] 2 end]
+    set nodes [lrange [card $chain_text xcore] 1 end-1]
+    list [expr {[llength $ports] == [llength $nodes]}] [lindex $nodes [lsearch $ports clk]] \
+        [lindex $nodes [lsearch $ports cmp_en]]
+} -result {1 clk cmp_en}
+
+test chain-core-ports-short {a sar_core with one port fewer does not match the deck} -body {
+    set ports [lrange [card [string map {" cmp_en" ""} $core_text] .subckt] 2 end]
+    expr {[llength $ports] == [llength [lrange [card $chain_text xcore] 1 end-1]]}
+} -result 0
+
+test chain-clock-cleared {the chain deck gives the comparator clock flip-flop one edge with cmp_en low} -body {
+    list [join [card $chain_text vcmp_en]] [join [card $chain_text vclk]]
+} -result {{vcmp_en cmp_en 0 0} {vclk clk 0 pwl(0 0 {edge} {vdd})}}
 
 cleanupTests

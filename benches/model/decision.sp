@@ -4,6 +4,7 @@ sar_adc comparator decision time for the model
 .param tc={1/(24*rate)}
 .param large=30m
 .param edge=100p
+.param step_delay=1n
 .param decisions=8
 .param tstop={(2*decisions + 3.5)*tc}
 .csparam tc={tc}
@@ -15,8 +16,9 @@ sar_adc comparator decision time for the model
 .include $ROOT/benches/sources.inc
 
 * Plate steps
-* The nodes float from 2 tc and the comparator fires at 4, 6, 8 ... tc. The plate
-* difference steps 200 ps after each clk_cmp fall, as a DAC update would. The eight
+* The nodes float from 2 tc and the comparator fires one flip-flop delay after 4, 6,
+* 8 ... tc. The plate difference steps 1 ns after each odd edge, after clk_cmp has fallen
+* and before the logic's up and dn reach the DAC. The eight
 * decisions give the decision time at 1 mV and 10 mV for each edge of cmp, each after a
 * large decision of the other sign.
 .param p1={-large}
@@ -28,21 +30,21 @@ sar_adc comparator decision time for the model
 .param p7={large}
 .param p8=-10m
 vplate_p plate_p_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 + p1/2}
-+ {5*tc + 200p} {0.9 + p1/2} {5*tc + 200p + edge} {0.9 + p2/2}
-+ {7*tc + 200p} {0.9 + p2/2} {7*tc + 200p + edge} {0.9 + p3/2}
-+ {9*tc + 200p} {0.9 + p3/2} {9*tc + 200p + edge} {0.9 + p4/2}
-+ {11*tc + 200p} {0.9 + p4/2} {11*tc + 200p + edge} {0.9 + p5/2}
-+ {13*tc + 200p} {0.9 + p5/2} {13*tc + 200p + edge} {0.9 + p6/2}
-+ {15*tc + 200p} {0.9 + p6/2} {15*tc + 200p + edge} {0.9 + p7/2}
-+ {17*tc + 200p} {0.9 + p7/2} {17*tc + 200p + edge} {0.9 + p8/2})
++ {5*tc + step_delay} {0.9 + p1/2} {5*tc + step_delay + edge} {0.9 + p2/2}
++ {7*tc + step_delay} {0.9 + p2/2} {7*tc + step_delay + edge} {0.9 + p3/2}
++ {9*tc + step_delay} {0.9 + p3/2} {9*tc + step_delay + edge} {0.9 + p4/2}
++ {11*tc + step_delay} {0.9 + p4/2} {11*tc + step_delay + edge} {0.9 + p5/2}
++ {13*tc + step_delay} {0.9 + p5/2} {13*tc + step_delay + edge} {0.9 + p6/2}
++ {15*tc + step_delay} {0.9 + p6/2} {15*tc + step_delay + edge} {0.9 + p7/2}
++ {17*tc + step_delay} {0.9 + p7/2} {17*tc + step_delay + edge} {0.9 + p8/2})
 vplate_n plate_n_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 - p1/2}
-+ {5*tc + 200p} {0.9 - p1/2} {5*tc + 200p + edge} {0.9 - p2/2}
-+ {7*tc + 200p} {0.9 - p2/2} {7*tc + 200p + edge} {0.9 - p3/2}
-+ {9*tc + 200p} {0.9 - p3/2} {9*tc + 200p + edge} {0.9 - p4/2}
-+ {11*tc + 200p} {0.9 - p4/2} {11*tc + 200p + edge} {0.9 - p5/2}
-+ {13*tc + 200p} {0.9 - p5/2} {13*tc + 200p + edge} {0.9 - p6/2}
-+ {15*tc + 200p} {0.9 - p6/2} {15*tc + 200p + edge} {0.9 - p7/2}
-+ {17*tc + 200p} {0.9 - p7/2} {17*tc + 200p + edge} {0.9 - p8/2})
++ {5*tc + step_delay} {0.9 - p1/2} {5*tc + step_delay + edge} {0.9 - p2/2}
++ {7*tc + step_delay} {0.9 - p2/2} {7*tc + step_delay + edge} {0.9 - p3/2}
++ {9*tc + step_delay} {0.9 - p3/2} {9*tc + step_delay + edge} {0.9 - p4/2}
++ {11*tc + step_delay} {0.9 - p4/2} {11*tc + step_delay + edge} {0.9 - p5/2}
++ {13*tc + step_delay} {0.9 - p5/2} {13*tc + step_delay + edge} {0.9 - p6/2}
++ {15*tc + step_delay} {0.9 - p6/2} {15*tc + step_delay + edge} {0.9 - p7/2}
++ {17*tc + step_delay} {0.9 - p7/2} {17*tc + step_delay + edge} {0.9 - p8/2})
 rplate_p plate_p_s plate_p 1k
 rplate_n plate_n_s plate_n 1k
 
@@ -55,9 +57,17 @@ vph1e_b ph1e_b_s 0 pwl(0 0 {2*tc} 0 {2*tc + edge} {vdd})
 rph1e_b ph1e_b_s ph1e_b_r 50
 xph1e_b ph1e_b_r 0 0 vdd vdd ph1e_b sky130_fd_sc_hd__buf_2
 vconn conn_b 0 0
-vclk clk_s 0 pulse(0 {vdd} {4*tc} {edge} {edge} {tc - edge} {2*tc})
+vclk clk_s 0 pulse(0 {vdd} {2*tc} {edge} {edge} {tc/2 - edge} {tc})
 rclk clk_s clk_r 50
-xclk clk_r 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__buf_2
+xclk clk_r 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* Comparator clock flip-flop, as in the core
+* cmp_en is low over the clock edges at 2 and 3 tc, which clear the flip-flop, and high
+* over 4, 6, 8 ... tc, as the logic sets it on the falling edge before.
+ven en_s 0 pulse(0 {vdd} {3.5*tc} {edge} {edge} {tc - edge} {2*tc})
+ren en_s cmp_en 50
+xflop clk cmp_en 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4
+cclk_cmp clk_cmp 0 10f
 
 * Comparator with its loads in the core
 xcompare cmpp cmpn vcmc ph1e_b conn_b clk_cmp ibias outp outn vdd 0 comparator
@@ -67,11 +77,17 @@ xload_p outp 0 0 vdd vdd outp_load sky130_fd_sc_hd__buf_2
 * Start the output latch in a known state, since the operating point can leave it metastable
 .ic v(outp)={vdd} v(outn)=0
 
-.save v(cmpp) v(cmpn) v(clk_cmp) v(cmp)
+.save v(cmpp) v(cmpn) v(clk) v(clk_cmp) v(cmp)
 .tran 10p {tstop} 0 20p
 
 .control
 run
+
+* Time the comparator clock from the clock net
+* The clock rises at 2, 3 and 4 tc, and the first comparator clock follows the third edge.
+meas tran clock_to_output trig v(clk) val=$&half rise=3 targ v(clk_cmp) val=$&half rise=1
+let clock_to_output_ns = 1e9*clock_to_output
+echo "clock_to_output_ns = $&clock_to_output_ns" > clock.txt
 
 * Node difference and cmp after each decision, and the time cmp took to change
 * cmp is high when cmpn is above cmpp. A decision that leaves cmp where it was has no edge

@@ -16,10 +16,16 @@ vph1 ph1 0 {vdd}
 vph1e ph1e 0 {vdd}
 vph2 ph2 0 0
 vrst rst 0 {vdd}
-vclk clk_cmp 0 0
+vcmp_en cmp_en 0 0
 vbits bits 0 0
 
-xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk_cmp
+* Comparator clock flip-flop without a clock edge
+* The operating point leaves it in either state. Its state moves the sampled noise by
+* 0.004 % at tt (comparator clock forced high against low), and the preamp noise comes
+* from its own comparator below.
+vclk clk 0 0
+
+xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en
 + bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits
 + cmp vdd 0 sar_core
 

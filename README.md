@@ -4,7 +4,7 @@
 
 ```
  vinp --TG(ph1)--+--||Cc||-- cmpp --PMOS(conn)--+              +--> cmp --> sar_ctrl (SystemVerilog)
- DAC+ top -TG(ph2)-+   PMOS(ph1e) to vcmc        |              |        ph1 ph1e ph2 rst clk_cmp
+ DAC+ top -TG(ph2)-+   PMOS(ph1e) to vcmc        |              |        ph1 ph1e ph2 rst cmp_en
                                     preamp -> StrongARM -> SR -+        up[8:0] dn[8:0]
  vinn --TG(ph1)--+--||Cc||-- cmpn --PMOS(conn)--+                       |
  DAC- top -TG(ph2)-+   PMOS(ph1e) to vcmc                               v
@@ -21,8 +21,8 @@ The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx
 | `sampler` | `cells/sampler.spice` | LVT input gates on ph1, two 0.6 pF MIM coupling capacitors, LVT gates to the DAC tops on ph2 |
 | `comparator` | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | LVT node switches to vcmc on ph1e, LVT preamp connection switches on conn_b, LVT preamp with res_high_po_1p41 loads and a mirror tail from ibias, StrongARM latch, output latch; drawn in Magic with a cross-quad preamp pair and interdigitated loads (`doc/comparator_layout.png`) |
 | `cdac_half` | `cells/cdac_half.spice` | 9-bit binary MIM array plus dummy (512 units of 1.5 um), three-way bottom-plate switches with break-before-make drivers, LVT top-plate reset to vcm |
-| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, a kit NOR for conn_b (ph1e or the opened top reset), estimated wire loads |
-| `sar_ctrl` | `rtl/sar_ctrl.sv`, through the OpenROAD flow by `flow/flow.tcl` | frame counter, sign-first SAR register with clock gates, phases, output register |
+| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, a kit NOR for conn_b (ph1e or the opened top reset), a kit flip-flop (`dfxtp_4`) on the clock pin that turns `cmp_en` into clk_cmp, estimated wire loads |
+| `sar_ctrl` | `rtl/sar_ctrl.sv`, through the OpenROAD flow by `flow/flow.tcl` | frame counter, sign-first SAR register with clock gates, phases, comparator clock enable, output register |
 
 ## Pins
 
@@ -39,7 +39,7 @@ The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx
 
 ## Results
 
-Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. The logic reaches the transistor benches through d_cosim bridges that delay every output by 2.80 ns, the slowest clock-to-output of the routed logic at the flow's slow corner. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner. The figures are those of one `.ci/run` on a clean clone with an empty HOME.
+Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. The logic reaches the transistor benches through d_cosim bridges that delay each group of outputs by its own clock-to-output at the flow's slow corner (`cmp_en` 1.77 ns after the falling edge, ph1 2.47, ph1e 2.70, rst 2.42 and ph2 1.84 ns, up and dn 2.77 ns; `doc/records/flow.rst`), at every corner. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner. The figures are those of one `.ci/run` on a clean clone with an empty HOME.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ Every figure below names the run that made it. The comparator is simulated from 
 | flow_setup: worst setup slack, 5 % derate | at least 0 ns | -0.0723 ns at the slow corner (cmp to `magnitude[6]` with the comparator at its 6 ns limit), unmet and listed | slow and fast | the same run |
 | flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0836 ns at the fast corner | slow and fast | the same run |
 
-Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.0 % over the four corners (5.7 % at tt), the offset is at most 0.5 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The drawn comparator with its switches takes 2322 um2. The offset difference between the extracted and the schematic comparator was not traced to a device in these runs.
+Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.0 % over the four corners (5.7 % at tt), the offset is at most 0.5 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
 
 | Recorded run | Figure | Run |
 |---|---|---|
@@ -90,11 +90,11 @@ You need the tools of this machine: ngspice 45 with d_cosim, Verilator, Icarus V
 Two commands do everything:
 
 ```
-make convert   # build the control library, convert the eight held inputs at typical, print codes, error and power
+make convert   # build the control library, draw the comparator, convert the eight held inputs at typical, print codes, error and power
 make check     # run the measurement tests, draw the comparator, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs what is missing, builds from source and calls `make check`.
+`.ci/run` installs what is missing and runs these two commands in their order on the fresh clone, `make convert` and then `make check`.
 
 Recorded runs outside sign-off are make targets, each written up in `doc/records/`:
 
@@ -110,6 +110,8 @@ Recorded runs outside sign-off are make targets, each written up in `doc/records
 | `make record-model-mismatch` | the model bench at tt, then the model with 30 capacitor mismatch seeds | `doc/records/model.rst` |
 | `make record-datasheet` | the model at tt and ss_cold, the comparator decision sweep at tt and ss_cold, and the datasheet plots | `doc/datasheet.rst` |
 | `make record-crossings` | on-resistance, settling and comparator at the four crossings | `doc/records/crossings.rst` |
+| `make record-offset` | offset sigma of the coupling block and comparator by device group, and the preamp gain at the decision, on the drawn and the schematic comparator, tt | `doc/records/offset_trace.rst` |
+| `make record-stretch` | the 10 MS/s conversion at tt with the reset and DAC bridge delays cut | `doc/records/stretch.rst` |
 | `signoff sim benches/records.toml convert --corner tt --samples 10` | the conversion row with 10 fixed mismatch seeds | `doc/records/mismatch.rst` |
 
 ## Open items
