@@ -522,15 +522,15 @@ and it misses the 59 dB stretch at ss_cold.
 -------
 
 The converter is sized for 5 MS/s. At 10 MS/s the same frame runs at 240 MHz, so a clock
-is 4.17 ns and half a clock 2.08 ns. The routed logic at its slow corner sends rst
-2.42 ns after the falling edge and up and dn 2.77 ns after the rising edge, and the
-transistor benches give every corner these delays. The sign is then decided before the
-top reset opens, and the DAC has 1.4 ns to settle before the next comparator clock. At
-ss_cold ``cmp_en`` also arrives inside the flip-flop's setup time, and comparator clocks
-go missing. The stretch row of the conversion misses at every corner, by 84.4 LSB at tt.
-With rst and the DAC lines both at 1.0 ns the tt error falls to 2.8 LSB
-(``doc/records/stretch.rst``), so a 10 MS/s converter needs faster control outputs than
-this routed logic gives at its slow corner.
+is 4.17 ns and half a clock 2.08 ns. The routed logic at its slow corner sends up and dn
+2.77 ns after the rising edge and rst 2.42 ns after the falling edge, and the transistor
+benches give every corner these delays. The DAC then has 1.4 ns to settle before the
+next comparator clock, and the sign is decided before the top reset opens. At ss_cold
+``cmp_en`` also arrives inside the flip-flop's setup time, and comparator clocks go
+missing. The stretch row of the conversion misses at every corner (72 to 466 LSB in the
+clean-clone CI run, 76.1 LSB at tt). With the DAC lines at 1.0 ns the tt error falls to
+2.6 LSB (``doc/records/stretch.rst``), so a 10 MS/s converter needs faster control
+outputs than this routed logic gives at its slow corner.
 
 What is unmet
 -------------

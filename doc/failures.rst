@@ -273,10 +273,11 @@ and is high for one whole clock, and the setup slack is +0.26 ns
 ----------------------------------------
 
 Once each bridge took its own port group's delay and the comparator clock came from the
-flip-flop in ``sar_core``, the 10 MS/s stretch at tt went from 2.1 to 84.4 LSB. The
-comparator now fires about 0.3 ns after the edge, while rst still arrives 2.42 ns after
-the falling edge and the DAC lines 2.77 ns after the rising edge, so at a 4.17 ns clock
-the sign is decided before the top reset opens and the DAC has 1.4 ns to settle. At
+flip-flop in ``sar_core``, the 10 MS/s stretch at tt went from 2.1 to 84.4 LSB (76.1 LSB
+with the redrawn latch). The comparator now fires about 0.3 ns after the edge, while rst
+still arrives 2.42 ns after the falling edge and the DAC lines 2.77 ns after the rising
+edge, so at a 4.17 ns clock the sign is decided before the top reset opens and the DAC
+has 1.4 ns to settle. At
 ss_cold comparator clocks go missing as well. There ``cmp_en`` arrives 1.77 ns after the
 falling edge, 0.31 ns before the rising edge, which is less than the flip-flop's 0.39 ns
 setup time in the slow Liberty.

@@ -78,8 +78,9 @@ proc chain::deck {frames} {
     append text "vcmp_en cmp_en 0 0\n\n"
 
     # Comparator clock, held low from one clock edge with cmp_en low
-    append text "* Clear the comparator clock flip-flop, whose operating point may hold either state\n"
-    append text "vclk clk 0 pwl(0 0 {edge} {vdd})\n\n"
+    append text "* Clear the comparator clock flip-flop, whose operating point may hold either state,\n"
+    append text "* and guess its low state for the operating point, as in the noise deck\n"
+    append text "vclk clk 0 pwl(0 0 {edge} {vdd})\n.nodeset v(xcore.clk_cmp)=0\n\n"
 
     # DAC lines, from the code of each frame
     append text "* DAC codes\n"

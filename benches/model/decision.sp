@@ -67,6 +67,7 @@ xclk clk_r 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 ven en_s 0 pulse(0 {vdd} {3.5*tc} {edge} {edge} {tc - edge} {2*tc})
 ren en_s cmp_en 50
 xflop clk cmp_en 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4
+.nodeset v(clk_cmp)=0
 cclk_cmp clk_cmp 0 10f
 
 * Comparator with its loads in the core

@@ -20,10 +20,12 @@ vcmp_en cmp_en 0 0
 vbits bits 0 0
 
 * Comparator clock flip-flop without a clock edge
-* The operating point leaves it in either state. Its state moves the sampled noise by
-* 0.004 % at tt (comparator clock forced high against low), and the preamp noise comes
-* from its own comparator below.
+* Its slave latch holds either state at the operating point, and without a guess the
+* solver needed a transient start at ss_hot. The nodeset picks the low state. The state
+* moves the sampled noise by 0.004 % at tt (comparator clock forced high against low),
+* and the preamp noise comes from its own comparator below.
 vclk clk 0 0
+.nodeset v(xcore.clk_cmp)=0
 
 xcore vinp vinn vrefp vrefn vcm vcmc ibias ph1 ph1e ph2 rst clk cmp_en
 + bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits bits

@@ -101,7 +101,9 @@ outside sign-off did not bring the latch wiring much below 6.7 fF in this row
 arrangement, so the schematic's 147 ps would need the latch and the output latch drawn
 afresh.
 
-The remainder of the ``offset_sigma`` figure, from the block's sigma here to that of the
-whole core, comes from parts of ``sar_core`` that this deck leaves out (the DAC halves
-with their unit mismatch, their switches and the phase drivers), and was not traced by
-group.
+The ``offset_sigma`` row itself, which runs the whole ``sar_core`` with the comparator
+clock from its flip-flop and the redrawn latch, gives 2.56 mV in the clean-clone CI run,
+against 4.04 mV with the first drawing and the earlier frame. That deck also holds the
+DAC halves, their switches and the phase drivers, and clocks the comparator through the
+flip-flop, and the difference between its 2.56 mV and this block's 2.86 mV was not
+traced.
