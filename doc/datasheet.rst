@@ -131,7 +131,7 @@ the first frame starts with a full acquisition.
 The comparator is clocked by clk_cmp, which a kit flip-flop (``dfxtp_4``) in
 ``sar_core`` makes from the clock pin and ``cmp_en``. The logic sets ``cmp_en`` on the
 falling edge before each comparator edge, so clk_cmp rises one flip-flop delay after clk
-(@TT@ ns at tt and 0.43 ns at ss_cold in the model bench's decision run) and
+(0.26 ns at tt and 0.43 ns at ss_cold in the model bench's decision run) and
 stays high for one whole clock.
 
 =========================  =========================================================
@@ -171,7 +171,11 @@ Every figure names the run that made it and is marked in one of three ways:
 * **extracted**: transistor runs of the comparator alone from its extracted layout.
 
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C), ss_hot
-(ss, 1.62 V, 125 °C, high R and C) and ff_hot (ff, 1.98 V, 125 °C, low R and C).
+(ss, 1.62 V, 125 °C, high R and C), ff_hot (ff, 1.98 V, 125 °C, low R and C) and
+ff_low_hot (ff, 1.62 V, 125 °C, low R and C). The figures of ``signoff run`` are those of
+one ``.ci/run`` on a clean clone. The rows whose run is a record, the HD3 and noise rows
+and the comparator's decision at 50 µV were run before the comparator clock moved into
+``sar_core`` and the comparator's latch was redrawn, and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +188,13 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C),
      - Run
    * - Conversion error, eight held inputs over ±0.75 V, after best-fit offset and
        gain, 5 MS/s
-     - 0.000 LSB at tt, 0.583 LSB worst (ss_cold 0.465, ss_hot 0.583, ff_hot 0.393)
+     - 0.583 LSB at tt and worst (ss_cold 0.393, ss_hot 0.000, ff_hot 0.393,
+       ff_low_hot 0.488)
      - 1 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - Gain error against ±1.0 V
-     - 4.5 % to 7.0 % over the four corners, 5.7 % at tt
+     - 4.5 % to 7.3 % over the five corners, 5.65 % at tt
      -
      - schematic
      - ``signoff run signoff/sar_adc.toml``
@@ -199,30 +204,32 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C),
      - schematic
      - ``signoff sim benches/records.toml convert --corner tt --samples 10``
    * - Offset σ of coupling block and comparator, 30 seeds at tt
-     - 4.04 mV
+     - 2.56 mV
      - 6 mV
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - DNL, code density of a 65536-point ramp
-     - 0.163 LSB at tt, 0.245 at ss_cold, 0.195 at ss_hot, 0.211 at ff_hot. With 30
-       capacitor mismatch seeds at tt, 0.147 to 0.211 LSB
+     - 0.163 LSB at tt, 0.245 at ss_cold, 0.179 at ss_hot, 0.235 at ff_hot, 0.274 at
+       ff_low_hot. With 30 capacitor mismatch seeds at tt, 0.147 to 0.211 LSB
      - ±0.7 LSB
      - model
-     - ``signoff sim signoff/sar_adc.toml model --corner C``, and
-       ``make record-model-mismatch`` for the seeds
+     - ``signoff run signoff/sar_adc.toml`` (one corner: ``signoff sim
+       signoff/sar_adc.toml model --corner C``), and ``make record-model-mismatch``
+       for the seeds
    * - Missing codes
-     - 0 at all four corners and all 30 seeds
+     - 0 at all five corners and all 30 seeds
      - 0
      - model
      - as DNL
    * - INL, end-point line
-     - 0.211 LSB at tt, 0.350 at ss_cold, 0.174 at ss_hot, 0.185 at ff_hot
+     - 0.230 LSB at tt, 0.427 at ss_cold, 0.205 at ss_hot, 0.196 at ff_hot, 0.561 at
+       ff_low_hot
      -
      - model
      - as DNL
    * - SNDR, -1 dBFS tone at 1879/4096 of the rate (2.294 MHz), 4096 points
-     - 59.79 dB at tt, 59.57 at ss_cold, 59.63 at ss_hot, 59.18 at ff_hot. With 30
-       mismatch seeds at tt, 59.72 to 59.88 dB
+     - 59.77 dB at tt, 59.47 at ss_cold, 59.60 at ss_hot, 59.19 at ff_hot, 59.04 at
+       ff_low_hot. With 30 mismatch seeds at tt, 59.72 to 59.88 dB
      - 56 dB (59 dB stretch)
      - model
      - as DNL
@@ -232,7 +239,7 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C),
      - model
      - ``tcl/plot_datasheet.tcl`` on the same runs
    * - Agreement of model and transistor codes, eight held inputs
-     - 0 LSB at tt, 1 LSB at ss_cold, ss_hot and ff_hot
+     - 0 LSB at tt, ss_hot and ff_hot, 1 LSB at ss_cold and ff_low_hot
      - 1 LSB
      - model
      - as DNL
@@ -244,12 +251,12 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C),
      - ``make record-sampler``, and ``signoff sim benches/records.toml sampler_tone
        --corner C`` at ss_hot and ff_hot
    * - Memory, same input after a small and after a full-scale step
-     - 0.007 LSB worst (ss_cold 0.002, ss_hot 0.007)
+     - 0.006 LSB worst (ss_cold 0.002, ss_hot 0.006)
      - 0.5 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - Comparator decision on 0.8 mV, after a large opposite decision
-     - 1.15 ns worst (ss_cold 1.03 and 1.15, ss_hot 0.94 and 1.03)
+     - 1.02 ns worst (ss_cold 1.00 and 1.02, ss_hot 0.88 and 0.91)
      - 6 ns
      - extracted
      - ``signoff run signoff/comparator.toml``
@@ -269,35 +276,37 @@ The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C),
      - schematic
      - model bench, ``.noise`` of the preamp output over its gain
    * - Power of all supplies, references, common modes and bias, 5 MS/s
-     - 0.120 mW at tt
+     - 0.123 mW at tt
      - 0.9 mW
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - Logic power of ``sar_ctrl`` at 120 MHz, clock-gated
-     - 0.172 mW at the flow's fast corner, 0.115 mW at its slow corner, input
+     - 0.167 mW at the flow's fast corner, 0.112 mW at its slow corner, input
        activity 0.1
      - 0.3 mW budget
      - flow
      - ``signoff sim signoff/sar_adc.toml flow --corner tt`` (``doc/records/flow.rst``)
    * - Logic timing at 120 MHz, 5 % derate
-     - setup -0.072 ns at the slow corner with the comparator at its 6 ns limit
-       (unmet), hold 0.084 ns at the fast corner, no route or antenna violation
+     - setup 0.260 ns at the slow corner with the comparator at its 6 ns limit, hold
+       0.079 ns at the fast corner, no route or antenna violation
      - 0 ns
      - flow
      - the same run
    * - Conversion error at 10 MS/s (stretch)
-     - 8.572 LSB worst, unmet (tt 2.131, ss_cold 8.572, ss_hot 3.928, ff_hot 0.785)
+     - 466.2 LSB worst, unmet (tt 76.1, ss_cold 466.2, ss_hot 76.7, ff_hot 73.6,
+       ff_low_hot 72.4)
      - 1 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
 
-The model figures come from ``signoff sim signoff/sar_adc.toml model --corner C`` at each
-of the four corners, with the comparator extracted and the other cells from their
-schematics. These runs draw no capacitor mismatch. ``make record-model-mismatch`` runs
+The model figures come from the model bench of ``signoff run signoff/sar_adc.toml`` at
+each of the five corners (``signoff sim signoff/sar_adc.toml model --corner C`` runs one),
+with the comparator extracted and the other cells from their schematics. These runs draw no capacitor mismatch. ``make record-model-mismatch`` runs
 the model again with the tt parameters and 30 fixed mismatch seeds of the MIM units
 (``tcl/model_mismatch.tcl``). The noise figures are estimates, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The worst corner of
-the model is ss_cold for DNL and ff_hot for SNDR. The flow figures come from the
+the model is ff_low_hot for DNL and SNDR, where the model does not yet carry the leakage
+of the floating nodes (``signoff/pending``). The flow figures come from the
 OpenROAD flow at its slow (ss, 1.60 V, -40 °C) and fast (ff, 1.95 V, -40 °C) Liberty
 corners.
 
@@ -315,11 +324,11 @@ undisturbed, which is the widest range run.
 Corner              Process  vdd      Temp  Full scale,         Full scale,     Undisturbed
                                             transfer            model           input range
 ==================  =======  =======  ====  ==================  ==============  ============
-tt                  tt       1.8 V    27    ±0.946 V            ±0.9458 V       ±0.9 V
-ss_cold             ss       1.62 V   -40   ±0.957 V            ±0.9579 V       ±0.9 V
+tt                  tt       1.8 V    27    ±0.946 V            ±0.9457 V       ±0.9 V
+ss_cold             ss       1.62 V   -40   ±0.957 V            ±0.9581 V       ±0.9 V
 ss_hot              ss       1.62 V   125   ±0.953 V            ±0.9532 V       ±0.9 V
 ff_hot              ff       1.98 V   125   ±0.935 V            ±0.9352 V       ±0.9 V
-ff_low_hot          ff       1.62 V   125   ±0.932 V            not run         **±0.62 V**
+ff_low_hot          ff       1.62 V   125   ±0.932 V            ±0.9335 V       **±0.62 V**
 ss_high_cold        ss       1.98 V   -40   ±0.957 V            not run         ±0.9 V
 ss_lowrc_hot        ss       1.62 V   125   ±0.928 V            not run         ±0.9 V
 ff_highrc_cold      ff       1.98 V   -40   ±0.959 V            not run         ±0.9 V
@@ -330,7 +339,7 @@ ff_highrc_cold      ff       1.98 V   -40   ±0.959 V            not run        
 The plot gives the distance of each transfer point from its corner's best-fit line.
 The transfer figures come from ``make record-transfer`` (schematic). ss_lowrc_hot has
 low R and C and ff_highrc_cold high R and C, and both are crossings outside the sign-off
-corners, as are ff_low_hot and ss_high_cold.
+corners, as is ss_high_cold. ff_low_hot is the fifth sign-off corner.
 
 At ff, 1.62 V and 125 °C (ff_low_hot) the LVT PMOS devices on the floating DAC tops, on
 node X and at the sampler inputs are off by only 0.2 V to 0.3 V of gate drive, and they
@@ -395,6 +404,10 @@ folding.
 
 Error budget
 ------------
+
+The budget below was drawn up from the runs at the four earlier corners, before the
+comparator clock moved into ``sar_core`` and the comparator's latch was redrawn, and
+does not yet cover ff_low_hot.
 
 The budget refers each term to the converter input as an rms voltage, for a -1 dBFS
 tone of 0.891 FS peak (595.8 mV rms at tt, 603.6 mV at ss_cold, 600.5 mV at ss_hot and
@@ -550,12 +563,13 @@ in the runs named here:
 * Comparator node capacitance. It is 100 fF to 106 fF against at most 100 fF, so α is
   0.83 at the low MIM corner against 0.85. The offset row, which includes both, is met.
 * 10 MS/s. The stretch conversion row misses at every corner, as above.
-* Run time. In the clean-clone CI run one offset sample took 30 s to 57 s against 30 s,
-  and the model bench's block runs 3.5 to 3.9 minutes a corner against 3 minutes.
+* Run time. The clean-clone CI run took 33 min 41 s against 30 minutes, and its memory
+  decks and the model bench's transistor conversions 7.3 to 8.1 minutes against 5.
 
-The model rows are met at all four corners in the runs above, with 59.18 dB of SNDR at
-ff_hot against the 59 dB stretch. The error budget puts ss_cold under the stretch once
-the distortion of the sampled tone is counted.
+The model rows are met at all five corners in the clean-clone CI run, with 59.04 dB of
+SNDR at ff_low_hot against the 59 dB stretch, where the model does not carry the
+leakage. The error budget puts ss_cold under the stretch once the distortion of the
+sampled tone is counted.
 
 Making the plots
 ----------------

@@ -60,7 +60,7 @@ is the converter's clock pin and whose input is ``cmp_en`` from the logic. The l
 sets ``cmp_en`` on the falling edge before each comparator edge (edges 4, 6, ... 22), so
 it has half a clock to reach the flip-flop, and clk_cmp rises one flip-flop delay after
 clk and stays high for exactly one clock. The transistor run of the decision deck gives
-0.43 ns from the clock net to clk_cmp at ss_cold (@TT@ ns at tt). A clock gate
+0.43 ns from the clock net to clk_cmp at ss_cold (0.26 ns at tt). A clock gate
 would have passed only the high half of clk, 4.17 ns, and reset the StrongARM before
 the 6 ns the comparator is allowed.
 

@@ -43,26 +43,28 @@ Every figure below names the run that made it. The comparator is simulated from 
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| convert_typical: error after best-fit offset and gain, eight held inputs, 5 MS/s | at most 1 LSB | 0.000 LSB | tt | `signoff run signoff/sar_adc.toml` |
-| convert: the same at every corner | at most 1 LSB | 0.583 LSB worst (tt 0.000, ss_cold 0.465, ss_hot 0.583, ff_hot 0.393) | four corners | `signoff run signoff/sar_adc.toml` |
-| convert_10msps (stretch) | at most 1 LSB | 8.572 LSB worst, unmet (tt 2.131, ss_cold 8.572, ss_hot 3.928, ff_hot 0.785); the bridges delay every output by the 2.80 ns of the slowest one, so at 10 MS/s a decision has 1.37 ns before it is captured | four corners | `signoff run signoff/sar_adc.toml` |
-| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.120 mW, and 0.172 mW of logic from the flow's estimate (fast corner, 120 MHz, activity 0.1), 0.292 mW in all | tt | `signoff run signoff/sar_adc.toml`; the flow bench |
-| comparator_resolve: 0.8 mV decision after a large opposite one, extracted | at most 6 ns | 1.15 ns worst (ss_cold 1.03 and 1.15, ss_hot 0.94 and 1.03); the schematic gives 0.51 and 0.47 | ss_cold, ss_hot | `signoff run signoff/comparator.toml` and `signoff run signoff/sar_adc.toml` |
-| offset_sigma: coupling block plus comparator, 30 seeds | at most 6 mV | 4.04 mV with the extracted comparator; 2.58 mV with its schematic | tt | `signoff run signoff/sar_adc.toml`; `signoff sim signoff/sar_adc.toml offset --schematic` |
-| memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.007 LSB worst (ss_cold 0.002, ss_hot 0.007) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
-| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.245 LSB worst (tt 0.163, ss_cold 0.245, ss_hot 0.195, ff_hot 0.211) | four corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
-| missing_codes: model, the same ramp | none | none at any corner | four corners | the same runs |
-| sndr: model, -1 dBFS tone at 1879/4096 of the rate, 4096 points | at least 56 dB | 59.18 dB worst (tt 59.79, ss_cold 59.57, ss_hot 59.63, ff_hot 59.18) | four corners | the same runs |
-| sndr_stretch (stretch) | at least 59 dB | 59.18 dB worst, met | four corners | the same runs |
-| agreement: model against transistor codes, eight held inputs, noise off | at most 1 LSB | 1 LSB worst (tt 0, ss_cold 1, ss_hot 1, ff_hot 1) | four corners | the same runs |
+| convert_typical: error after best-fit offset and gain, eight held inputs, 5 MS/s | at most 1 LSB | 0.583 LSB | tt | `signoff run signoff/sar_adc.toml` |
+| convert: the same at every corner | at most 1 LSB | 0.583 LSB worst (tt 0.583, ss_cold 0.393, ss_hot 0.000, ff_hot 0.393, ff_low_hot 0.488) | five corners | `signoff run signoff/sar_adc.toml` |
+| convert_10msps (stretch) | at most 1 LSB | 466.2 LSB worst, unmet (tt 76.1, ss_cold 466.2, ss_hot 76.7, ff_hot 73.6, ff_low_hot 72.4); the bridges give every corner the slow corner's delays, and at 10 MS/s the DAC lines arrive 1.4 ns before the next comparator clock (`doc/records/stretch.rst`) | five corners | `signoff run signoff/sar_adc.toml` |
+| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.123 mW, and 0.167 mW of logic from the flow's estimate (fast corner, 120 MHz, activity 0.1), 0.290 mW in all | tt | `signoff run signoff/sar_adc.toml`; the flow bench |
+| comparator_resolve: 0.8 mV decision after a large opposite one, extracted | at most 6 ns | 1.02 ns worst (ss_cold 1.00 and 1.02, ss_hot 0.88 and 0.91) | ss_cold, ss_hot | `signoff run signoff/comparator.toml` and `signoff run signoff/sar_adc.toml` |
+| offset_sigma: coupling block plus comparator, 30 seeds | at most 6 mV | 2.56 mV with the drawn comparator (4.04 mV before its latch was redrawn and the comparator clock moved into `sar_core`) | tt | `signoff run signoff/sar_adc.toml` |
+| memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.006 LSB worst (ss_cold 0.002, ss_hot 0.006) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
+| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.274 LSB worst (tt 0.163, ss_cold 0.245, ss_hot 0.179, ff_hot 0.235, ff_low_hot 0.274) | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
+| missing_codes: model, the same ramp | none | none at any corner | five corners | the same runs |
+| sndr: model, -1 dBFS tone at 1879/4096 of the rate, 4096 points | at least 56 dB | 59.04 dB worst (tt 59.77, ss_cold 59.47, ss_hot 59.60, ff_hot 59.19, ff_low_hot 59.04); the model carries no leakage drift, which at ff_low_hot it would need (`signoff/pending`) | five corners | the same runs |
+| sndr_stretch (stretch) | at least 59 dB | 59.04 dB worst, met | five corners | the same runs |
+| agreement: model against transistor codes, eight held inputs, noise off | at most 1 LSB | 1 LSB worst (tt 0, ss_cold 1, ss_hot 0, ff_hot 0, ff_low_hot 1) | five corners | the same runs |
 | logic_bench: failed checks of the self-checking logic bench | none | none | Icarus, no corner | `signoff run signoff/sar_adc.toml` (alone: `signoff sim signoff/sar_adc.toml logic --corner tt`) |
 | logic_reset: outputs unknown after reset | none | none | Icarus, no corner | the same run |
 | flow_route: detailed-route violations, stock OpenROAD flow | none | none | slow and fast | `signoff run signoff/sar_adc.toml` (alone: `signoff sim signoff/sar_adc.toml flow --corner tt`) |
 | flow_antenna: antenna violations | none | none | slow and fast | the same run |
-| flow_setup: worst setup slack, 5 % derate | at least 0 ns | -0.0723 ns at the slow corner (cmp to `magnitude[6]` with the comparator at its 6 ns limit), unmet and listed | slow and fast | the same run |
-| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0836 ns at the fast corner | slow and fast | the same run |
+| flow_setup: worst setup slack, 5 % derate | at least 0 ns | 0.2598 ns at the slow corner (cmp to `data[3]`, with cmp 1.05 x 1.00 ns + 6.0 ns after the edge, the comparator at its whole 6 ns) | slow and fast | the same run |
+| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0789 ns at the fast corner | slow and fast | the same run |
 
-Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.0 % over the four corners (5.7 % at tt), the offset is at most 0.5 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
+Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.3 % over the five corners (5.65 % at tt), the offset is at most 0.4 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The comparator clock rises 0.26 ns after the clock net at tt and 0.43 ns at ss_cold (the model bench's decision runs). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
+
+The recorded runs in this table were made before the comparator clock moved into `sar_core` and before the comparator's latch was redrawn, and have not been rerun since. `make record-offset` and `make record-stretch` (below) are of the present design.
 
 | Recorded run | Figure | Run |
 |---|---|---|
@@ -81,7 +83,7 @@ At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest tempe
 
 ### Run times
 
-One ngspice thread per run. In one whole `.ci/run` on a clean clone with an empty HOME, which had the 8 cores to itself, the specification rows of `signoff run signoff/sar_adc.toml` took 680 s and its three planted faults 419 s, and the whole `.ci/run` took 18 min 37 s. There the conversion decks took 3.9 to 4.4 minutes at 5 MS/s, the memory decks 4.7 and 5.1 minutes and the model bench's own transistor conversions 4.6 to 4.9 minutes, against the 5 minutes aimed at. One offset sample took 30 s to 57 s against 30 s, and the model bench's block runs and model runs took 3.5 to 3.9 minutes a corner (chain 138 s to 167 s, comparator threshold 30 s to 35 s, decision and noise 8 s to 12 s, model 23 s to 31 s) against the 3 minutes aimed at. With three to five simulations on the machine the same block runs took 2.7 to 3.0 minutes a corner (`doc/records/model.rst`). The OpenROAD flow took 188 s, the logic bench about 6 s, `signoff run signoff/comparator.toml` about 15 s and the Magic script about 1.5 s. The misses of the aimed times are listed in `signoff/pending`.
+One ngspice thread per run. In one whole `.ci/run` on a clean clone with an empty HOME, which had the 8 cores to itself, the specification rows of `signoff run signoff/sar_adc.toml` took 1014 s and its four planted faults 770 s, and the whole `.ci/run` took 33 min 41 s, above the 30 minutes aimed at. There the conversion decks took 4.7 to 5.6 minutes at 5 MS/s and 3.7 to 5.5 minutes at 10 MS/s, the memory decks 7.4 and 7.9 minutes and the model bench's own transistor conversions 7.3 to 8.1 minutes, against the 5 minutes aimed at. One offset sample took 29 s to 67 s against 30 s (27 of the 30 over it), and the model bench's chain runs took 260 s to 290 s a corner (decision 6 s to 10 s, threshold 26 s to 30 s, noise 3 s to 7 s, model runs 20 s to 28 s). Each of these decks ran beside seven others. The OpenROAD flow took 221 s. The misses of the aimed times are listed in `signoff/pending`.
 
 ## Running it
 
