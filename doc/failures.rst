@@ -216,10 +216,11 @@ by 0.07 ns. Clock gates, which bring the logic from 0.86 mW to 0.17 mW, help set
 through their capture latency but add hold repair on cmp. Fourteen flow, constraint and
 RTL variants came no closer than -0.065 ns (``doc/records/flow.rst``).
 
-Fix: not made. The drawn comparator decides in at most 1.15 ns, which leaves 4.8 ns of
-slack, and the row is listed in ``signoff/pending``. Keeping the whole 6 ns needs a
-comparator clock that leaves through a clock gate instead of a register, or a later
-capture, both changes of the frame.
+Fix: a ``dfxtp_4`` in ``sar_core`` clocked from the clock pin retimes ``cmp_en``, which
+the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock net at ss_cold
+and is high for one whole clock, since a clock gate would pass only the high half of
+clk, 4.17 ns, and reset the StrongARM before its 6 ns. The setup slack is +0.26 ns with
+the comparator at its 6 ns (``doc/records/flow.rst``).
 
 Logic power above its budget
 ----------------------------
@@ -254,20 +255,6 @@ show.
 
 Fix: not made. The stretch row gates nothing and the miss is listed in
 ``signoff/pending``.
-
-Comparator clock from the logic
--------------------------------
-
-With clk_cmp as a register output of the routed logic, the comparator's 6 ns and the
-path from cmp to the SAR registers did not fit in one clock. clk_cmp left the logic
-1.61 ns after clk at the slow corner, and fourteen flow, constraint and RTL variants
-came no closer than -0.065 ns of setup slack. A clock gate would have given clk_cmp only
-the high half of clk, 4.17 ns, and reset the StrongARM before its 6 ns.
-
-Fix: a ``dfxtp_4`` in ``sar_core`` clocked from the clock pin retimes ``cmp_en``, which
-the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock net at ss_cold
-and is high for one whole clock, and the setup slack is +0.26 ns
-(``doc/records/flow.rst``).
 
 10 MS/s with each port group's own delay
 ----------------------------------------

@@ -48,6 +48,10 @@ In the clean-clone CI run, where the bridges carry the flow's 2.80 ns, every fig
 the same except the agreement at ss_hot, which is 1 LSB (the transistor code of -0.75 V
 is 108 against the model's 109).
 
+These runs predate the comparator clock flip-flop in ``sar_core``, the bridges' own
+delays and the redrawn latch. The model bench of the present design, at five corners,
+is in the README's results table, from the last clean-clone CI run.
+
 With about 62 hits a code, the count itself scatters by about 0.13 LSB rms, so most of
 the DNL figure is the count's scatter and the noise, not the thresholds. Where the model
 and the transistors part by one code, the held input lies within about 0.1 mV of a
