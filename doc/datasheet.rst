@@ -131,7 +131,7 @@ the first frame starts with a full acquisition.
 The comparator is clocked by clk_cmp, which a kit flip-flop (``dfxtp_4``) in
 ``sar_core`` makes from the clock pin and ``cmp_en``. The logic sets ``cmp_en`` on the
 falling edge before each comparator edge, so clk_cmp rises one flip-flop delay after clk
-(0.26 ns at tt and 0.43 ns at ss_cold in the model bench's decision run) and
+(0.26 ns at tt and 0.43 ns at ss_cold, schematic, in the model bench's decision run) and
 stays high for one whole clock.
 
 =========================  =========================================================

@@ -288,3 +288,17 @@ Fix: the cross-coupled devices stand next to the latch tail, the latch columns d
 straight onto the inverter inputs of an upside-down output latch, and the clk_cmp
 coupling of the two latch nodes is equal to 0.01 fF. The wiring is 6.7 fF a node, the
 decision 229 ps and the block's offset sigma 2.86 mV (``doc/records/offset_trace.rst``).
+
+Operating point of the comparator clock flip-flop
+-------------------------------------------------
+
+The first clean-clone run with the flip-flop in ``sar_core`` stopped the model bench at
+ss_hot. Its noise deck holds the clock low, so the flip-flop's slave latch keeps either
+state at the operating point, and there gmin stepping and source stepping failed before
+a transient start found one. The model bench refuses any log with a failed step, so
+``dnl``, ``sndr`` and ``agreement`` read as not measured, and the planted DAC fault,
+which needs ``dnl`` to pass first, could catch nothing.
+
+Fix: the model decks that hold the flip-flop (noise, decision and the chain deck) give
+clk_cmp a ``.nodeset`` of 0, and the noise deck's operating point at ss_hot then converges
+without a transient start.

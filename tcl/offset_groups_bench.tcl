@@ -32,16 +32,8 @@ set title [lindex $deck 0]
 set body [model_deck::inline [join [lrange $deck 1 end] \n] $root]
 set netlist [slurp $env(SIGNOFF_NETLIST)]
 
-# Add the kit cells that the netlist does not define
-set defined [string tolower [regexp -all -inline -nocase {\.subckt\s+sky130_fd_sc_hd__\w+} $netlist]]
-set wanted {}
-foreach name [lsort -unique [string tolower [regexp -all -inline {sky130_fd_sc_hd__\w+} "$netlist\n$body"]]] {
-    if {".subckt $name" ni $defined} {
-        lappend wanted $name
-    }
-}
-set kit_cells [expr {[llength $wanted] ? [model_deck::stdcells [join $wanted " "] $library] : ""}]
-set text "$netlist\n$kit_cells\n$body"
+# Add the kit cells that the bench and the cells use
+set text "$netlist\n[model_deck::stdcells "$netlist\n$body" $library]\n$body"
 
 # Show the device count of each group
 set counts [offset_groups::census $text]

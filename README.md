@@ -62,7 +62,7 @@ Every figure below names the run that made it. The comparator is simulated from 
 | flow_setup: worst setup slack, 5 % derate | at least 0 ns | 0.2598 ns at the slow corner (cmp to `data[3]`, with cmp 1.05 x 1.00 ns + 6.0 ns after the edge, the comparator at its whole 6 ns) | slow and fast | the same run |
 | flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0789 ns at the fast corner | slow and fast | the same run |
 
-Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.3 % over the five corners (5.65 % at tt), the offset is at most 0.4 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The comparator clock rises 0.26 ns after the clock net at tt and 0.43 ns at ss_cold (the model bench's decision runs). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
+Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.3 % over the five corners (5.65 % at tt), the offset is at most 0.4 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The comparator clock rises 0.26 ns after the clock net at tt and 0.43 ns at ss_cold (schematic, the model bench's decision runs). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
 
 The recorded runs in this table were made before the comparator clock moved into `sar_core` and before the comparator's latch was redrawn, and have not been rerun since. `make record-offset` and `make record-stretch` (below) are of the present design.
 
