@@ -70,6 +70,11 @@ vrefn and vcm each come through 10 Ω to a 100 nF board capacitor, then 1 nH and
 1 MΩ in parallel. clk and rst_n are 0-to-vdd pulses with 100 ps edges through 50 Ω
 into a kit buffer.
 
+Bring vdd up before, or together with, vrefp, vrefn, vcm, vcmc and the inputs, and
+never drive those pins above vdd. Their switches are PMOS devices whose bulk is vdd,
+so a pin driven while vdd is still low forward-biases their junctions into the n-well
+and is clamped about a diode above vdd.
+
 Operation
 ---------
 

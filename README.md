@@ -37,6 +37,8 @@ The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx
 | clk | 120 MHz at 5 MS/s (24 clocks a conversion) | 0 to vdd, 100 ps edges, 50 ohm, into a kit buffer |
 | rst_n | active low | as clk |
 
+Bring vdd up before, or together with, vrefp, vrefn, vcm, vcmc and the inputs, and never drive those pins above vdd. Their switches are PMOS devices whose bulk is vdd, so a pin driven while vdd is still low forward-biases their junctions into the n-well and is clamped about a diode above vdd.
+
 ## Results
 
 Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. The logic reaches the transistor benches through d_cosim bridges that delay each group of outputs by its own clock-to-output at the flow's slow corner (`cmp_en` 1.77 ns after the falling edge, ph1 2.47, ph1e 2.70, rst 2.42 and ph2 1.84 ns, up and dn 2.77 ns; `doc/records/flow.rst`), at every corner. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner. The figures are those of one `.ci/run` on a clean clone with an empty HOME.
