@@ -42,9 +42,14 @@ xlogic clk_pin rst_n cmp ph1 ph1e ph2 rst cmp_en
 + v(xcore.cmpp) v(xcore.cmpn)
 * Use KLU, which runs this array about 1.6 times faster than the default solver
 .option klu
-.tran 20p {tstop} 0 100p
+.tran 20p {tstop} 0 250p
 
 .control
+* Keep the truncation tolerance at its default
+* ngspice lowers it from 7 to 1 for the whole circuit once a bridge or d_cosim device is
+* present, which doubles the run time. At 7, with steps of at most 250 ps, the codes and
+* residues of the conversion row at ss_cold are those of the strict run within 0.1 mV.
+set xtrtol=7
 run
 
 * Check the track state after reset
@@ -61,7 +66,8 @@ let reset_wrong = (reset_ph1 lt half) + (reset_ph1e lt half) + (reset_rst lt hal
 echo "reset_wrong = $&reset_wrong"
 
 * Read the code and residues of every frame
-* valid rises at edge 23 of each frame. A failed meas keeps its last value in a loop, so
+* The input is read where ph1e falls, which takes the sample. valid rises at edge 23 of
+* each frame. A failed meas keeps its last value in a loop, so
 * a frame whose valid edge is not later than the last one is written as missing, which
 * the posts refuse. The residue is the comparator node difference 100 ps before each of
 * the last five comparator clock rises of the frame (bits 4 to 0), ten rises a frame
@@ -93,7 +99,8 @@ while frame le frames
     end
     let bit = bit + 1
   end
-  let t_sample = t0 + (24*frame + 1)*tc
+  let fall = frame + 1
+  meas tran t_sample when v(ph1e)=$&half fall=$&fall
   meas tran input find input_diff at=$&t_sample
   let residues = vector(5)
   let bit = 4

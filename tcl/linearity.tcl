@@ -21,7 +21,7 @@ proc linearity::read_codes {path} {
         if {$line eq "" || [string match -* $line] || [string match Index* $line]} {
             continue
         }
-        if {[regexp {^\*|^[A-Za-z]} $line]} {
+        if {[regexp {^\*|^[A-Za-z]} $line] && ![regexp -nocase {^[+-]?(nan|inf)} $line]} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
@@ -30,7 +30,8 @@ proc linearity::read_codes {path} {
         }
         lassign $fields index input code
         foreach value [list $index $input $code] {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite]
+                    || !$finite} {
                 error "linearity: cannot read line \"$line\" in $path"
             }
         }
@@ -89,6 +90,9 @@ proc linearity::worst {values} {
     }
     set largest 0.0
     foreach value $values {
+        if {[catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "linearity: $value is not a finite value"
+        }
         if {abs($value) > $largest} {
             set largest [expr {abs($value)}]
         }

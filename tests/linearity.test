@@ -113,4 +113,24 @@ test error-one-code "one code 4 LSB high gives its residual about the fit" -body
     expr {[dict get $result error_lsb] > 2.5 && [dict get $result error_lsb] < 4.0}
 } -result 1
 
+test worst-nan "a value that is not a number fails" -body {
+    linearity::worst {0.2 NaN 0.4}
+} -returnCodes error -match glob -result "*not a finite value"
+
+test read-nan "a row whose input is not a number fails" -setup {
+    set path [makeFile "* frame input code\n1 -0.75 110\nnan 0.1 512\n2 0.75 913\n" nan_codes.txt]
+} -body {
+    linearity::read_codes $path
+} -cleanup {
+    removeFile nan_codes.txt
+} -returnCodes error -match glob -result "linearity: cannot read line*"
+
+test read-infinite "a row with an infinite input fails" -setup {
+    set path [makeFile "1 -0.75 110\n2 Inf 512\n3 0.75 913\n" inf_codes.txt]
+} -body {
+    linearity::read_codes $path
+} -cleanup {
+    removeFile inf_codes.txt
+} -returnCodes error -match glob -result "linearity: cannot read line*"
+
 cleanupTests
