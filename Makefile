@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all cosim layout plots convert test check signoff clean records record-sampler record-cdac \
 	record-ron record-comparator record-leakage record-crossings record-transfer record-diagnostic \
-	record-model-mismatch record-datasheet record-offset record-stretch
+	record-model-mismatch record-datasheet record-offset record-stretch record-late
 
 all: cosim
 
@@ -37,10 +37,11 @@ doc/comparator_layout.png: $(BUILD)/layout/comparator.gds layout/plot_comparator
 plots: doc/comparator_layout.png
 
 # Convert the eight held inputs at typical on the drawn comparator
+# trials=0 leaves out the moving tone and the bit-8 trials, which make check runs.
 convert: $(COSIM) layout
-	signoff sim signoff/sar_adc.toml convert --corner tt
+	signoff sim signoff/sar_adc.toml convert --corner tt --at trials=0
 	@echo "codes at tt, 5 MS/s:"
-	@cat $(BUILD)/signoff/sar_adc.sim.convert/spec/convert/tt/codes.txt
+	@cat $(BUILD)/signoff/sar_adc.sim.convert/spec/convert/tt_trials_0.0/row/codes.txt
 
 # Run the measurement tests
 test:
@@ -138,8 +139,17 @@ record-stretch: $(COSIM) layout
 	signoff sim signoff/sar_adc.toml convert --corner tt --at rate=1e7 --at tco_rst=1n --at tco_dac=1n \
 		--out $(STRETCH)/both
 
+# Convert the row, the moving tone and the bit-8 trials at every corner with the DAC lines
+# 0.3 ns later than the flow's slow corner gives them
+LATE := $(BUILD)/records/late
+LATE_DAC := $(shell awk '/tco_dac=/ {sub(/.*tco_dac=/, ""); sub(/n.*/, ""); print $$0 + 0.3 "n"}' benches/sar_ctrl.inc)
+record-late: $(COSIM) layout
+	test -n "$(LATE_DAC)"
+	signoff sim signoff/sar_adc.toml convert --corner tt,ss_cold,ss_hot,ff_hot,ff_low_hot \
+		--at tco_dac=$(LATE_DAC) -j 5 --out $(LATE)
+
 records: record-model-mismatch record-datasheet record-sampler record-cdac record-ron record-comparator record-leakage record-transfer \
-	record-crossings record-diagnostic record-offset record-stretch
+	record-crossings record-diagnostic record-offset record-stretch record-late
 
 clean:
 	rm -rf $(BUILD)

@@ -39,17 +39,18 @@ xlogic clk_pin rst_n cmp ph1 ph1e ph2 rst cmp_en
 .save v(vdd) v(vrefp) v(vrefn) v(vcm) v(vcmc) v(ibias) i(vdd) i(vrefp_meter) i(vrefn_meter)
 + i(vcm_meter) i(vcmc_meter) i(vbias_meter) v(valid) v(ph1) v(ph1e) v(rst) v(ph2) v(xcore.clk_cmp)
 + v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vinp_s) v(vinn_s)
-+ v(xcore.cmpp) v(xcore.cmpn)
++ v(xcore.cmpp) v(xcore.cmpn) v(xcore.conn_b) v(up8) v(dn8)
 * Use KLU, which runs this array about 1.6 times faster than the default solver
 .option klu
 .tran 20p {tstop} 0 250p
 
 .control
-* Keep the truncation tolerance at its default
+* Raise the truncation tolerance from 1 to 3
 * ngspice lowers it from 7 to 1 for the whole circuit once a bridge or d_cosim device is
-* present, which doubles the run time. At 7, with steps of at most 250 ps, the codes and
-* residues of the conversion row at ss_cold are those of the strict run within 0.1 mV.
-set xtrtol=7
+* present. At 3, with steps of at most 250 ps, the run takes two thirds of the time and
+* its codes and residues are those of the strict run within 0.03 mV. At 7 the StrongARM's
+* regeneration is integrated too coarsely and decisions of 1 mV at the nodes come out wrong.
+set xtrtol=3
 run
 
 * Check the track state after reset
@@ -64,6 +65,25 @@ meas tran reset_ph2 find v(ph2) at=$&t_track
 meas tran reset_clk_cmp find v(xcore.clk_cmp) at=$&t_track
 let reset_wrong = (reset_ph1 lt half) + (reset_ph1e lt half) + (reset_rst lt half) + (reset_ph2 gt half) + (reset_clk_cmp gt half)
 echo "reset_wrong = $&reset_wrong"
+
+* Time the decisions of the first converted frame
+* The top reset opens half a clock after ph2 closes, the preamp rejoins the nodes when
+* conn_b falls and decides the sign at the next comparator clock, and bit 8 is decided at
+* the comparator clock after its DAC line arrives.
+let t_frame = t0 + 24*tc
+meas tran t_ph2 when v(ph2)=$&half rise=1 from=$&t_frame
+meas tran t_rst when v(rst)=$&half fall=1 from=$&t_frame
+meas tran t_rejoin when v(xcore.conn_b)=$&half fall=1 from=$&t_frame
+meas tran t_sign when v(xcore.clk_cmp)=$&half rise=1 from=$&t_rejoin
+let lines = v(up8) + v(dn8)
+meas tran t_lines when lines=$&half rise=1 from=$&t_frame
+meas tran t_bit8 when v(xcore.clk_cmp)=$&half rise=1 from=$&t_lines
+let ph2_to_rst_ns = 1e9*(t_rst - t_ph2)
+let rejoin_to_sign_ns = 1e9*(t_sign - t_rejoin)
+let lines_to_bit8_ns = 1e9*(t_bit8 - t_lines)
+echo "ph2_to_rst_ns = $&ph2_to_rst_ns"
+echo "rejoin_to_sign_ns = $&rejoin_to_sign_ns"
+echo "lines_to_bit8_ns = $&lines_to_bit8_ns"
 
 * Read the code and residues of every frame
 * The input is read where ph1e falls, which takes the sample. valid rises at edge 23 of

@@ -36,9 +36,9 @@ vrst rst 0 0
 vcmp_en cmp_en 0 0
 
 * Clear the comparator clock flip-flop
-* Its operating point may hold either state, so one clock edge with cmp_en low clears it,
-* and the window opens 1 ns later, at t_begin.
-vclk clk 0 pwl(0 0 {edge} 0 {2*edge} {vdd})
+* Its operating point may hold either state, so one falling clock edge with cmp_en low
+* clears it, and the window opens 1 ns later, at t_begin.
+vclk clk 0 pwl(0 {vdd} {edge} {vdd} {2*edge} 0)
 vup8 up8 0 0
 vup7 up7 0 0
 vup6 up6 0 0

@@ -25,13 +25,14 @@ vph1 ph1 0 pulse({vdd} 0 {start+2.5*tclk-edge/2} {edge} {edge} {21*tclk-edge} {p
 vph1e ph1e 0 pulse({vdd} 0 {start+2*tclk-edge/2} {edge} {edge} {21.5*tclk-edge} {period})
 vph2 ph2 0 pulse(0 {vdd} {start+3*tclk-edge/2} {edge} {edge} {20*tclk-edge} {period})
 vrst rst 0 pulse({vdd} 0 {start+3.5*tclk-edge/2} {edge} {edge} {20*tclk-edge} {period})
-vcmp_en cmp_en 0 pulse(0 {vdd} {start+3.5*tclk-edge/2} {edge} {edge} {tclk-edge} {period})
+vcmp_en cmp_en 0 pulse(0 {vdd} {start+4*tclk-edge/2} {edge} {edge} {tclk-edge} {period})
 
 * Comparator clock flip-flop
 * Three sources in series give it only the clock edges it needs, where a free-running
-* clock would add 48 edges a frame to the run: one at 0 with cmp_en low, which clears
-* the state that the operating point left, then edges 4 and 5 of every frame. The
-* comparator clock rises one flip-flop delay after edge 4 and falls as long after edge 5.
+* clock would add 48 edges a frame to the run: one falling edge at 0.5 with cmp_en low,
+* which clears the state that the operating point left, then edges 4 to 5.5 of every
+* frame. The comparator clock rises one inverter and flip-flop delay after the falling
+* edge 4.5 and falls as long after 5.5.
 vclk_clear clk clock_set pwl(0 0 {edge} {vdd} {0.5*tclk} {vdd} {0.5*tclk+edge} 0)
 vclk_set clock_set clock_reset pulse(0 {vdd} {start+4*tclk-edge/2} {edge} {edge} {0.5*tclk-edge} {period})
 vclk_reset clock_reset 0 pulse(0 {vdd} {start+5*tclk-edge/2} {edge} {edge} {0.5*tclk-edge} {period})

@@ -2,11 +2,12 @@
 
 * Clock-to-output by port group
 * Slow corner of the routed logic (ss_n40C_1v60, 5 % derate), from the flow run named in
-* doc/records/flow.rst: the slowest port of each group, cmp_en from the falling edge and
-* the rest from the rising edge. tco_dac is the slower of up (2.75 ns) and dn (2.77 ns).
+* doc/records/flow.rst: the slowest port of each group from its launching edge, which is
+* the falling edge for ph1, ph1e and rst and the rising edge for the rest. tco_dac is the
+* slower of up (2.81 ns) and dn (2.82 ns).
 * The flow does not time data and valid against the analog side, so they take the worst.
-.param tco_ph1=2.47n tco_ph1e=2.70n tco_ph2=1.84n tco_rst=2.42n tco_cmp_en=1.77n
-.param tco_dac=2.77n tco_code=2.77n
+.param tco_ph1=2.45n tco_ph1e=2.70n tco_ph2=1.84n tco_rst=2.41n tco_cmp_en=1.77n
+.param tco_dac=2.82n tco_code=2.82n
 
 * d_cosim needs an output delay longer than the time step, or it cuts steps back and
 * places outputs picoseconds off. It takes 0.5 ns, and the delay lines add the rest.

@@ -96,7 +96,7 @@ Sign-first search
 The comparator nodes see cmpp - cmpn = α(Vx - VA), where Vx is the DAC level, VA the
 held input and α = Cc/(Cc + Cx), with Cx the node capacitance of the comparator. cmp is
 high when cmpn > cmpp, which means that the held input is above the DAC level. The
-first decision, at edge 4, is taken with all bottom plates at vcm and gives the sign.
+first decision, at edge 4.5, is taken with all bottom plates at vcm and gives the sign.
 For a positive sign the search then raises bits to vrefp (up), and for a negative sign
 it lowers them to vrefn (dn). The other side of the array mirrors each move, so the
 common mode of the tops stays put. Each of the nine magnitude trials, bit 8 down to
@@ -134,9 +134,9 @@ logic holds the track state (ph1, ph1e and rst high, ph2, cmp_en, up and dn low)
 the first frame starts with a full acquisition.
 
 The comparator is clocked by clk_cmp, which a kit flip-flop (``dfxtp_4``) in
-``sar_core`` makes from the clock pin and ``cmp_en``. The logic sets ``cmp_en`` on the
-falling edge before each comparator edge, so clk_cmp rises one flip-flop delay after clk
-(0.26 ns at tt and 0.43 ns at ss_cold, schematic, in the model bench's decision run) and
+``sar_core`` makes from ``cmp_en`` on the falling edge of the clock pin, through a kit
+``clkinv_2``. The logic sets ``cmp_en`` on the rising edge before each comparator edge,
+so clk_cmp rises one inverter and flip-flop delay after the falling edge of clk and
 stays high for one whole clock.
 
 =========================  =========================================================
@@ -146,22 +146,26 @@ Edge                       Event
 2                          ph1e falls: node X floats and the sample is taken
 2.5                        ph1 falls
 3                          ph2 rises: the input plates join the DAC tops, held at vcm
-3.5                        rst falls: the DAC tops float
-3.5, 5.5, ..., 21.5        cmp_en is high for one clock, over the next rising edge
-4                          clk_cmp rises: sign decision
-5, 7, ..., 21              clk_cmp falls: the decision is captured and the next trial
-                           bit is set (up for a positive sign, dn for a negative one)
-6, 8, ..., 22              clk_cmp rises: magnitude decisions, bit 8 down to bit 0
+3.5                        rst falls: the DAC tops float, and the preamp rejoins the
+                           comparator nodes once the reset devices are off
+4, 6, ..., 22              cmp_en is high for one clock, over the next falling edge
+4.5                        clk_cmp rises: sign decision
+5, 7, ..., 21              the decision is captured and the next trial bit is set (up
+                           for a positive sign, dn for a negative one)
+5.5, 7.5, ..., 21.5        clk_cmp falls: the StrongARM resets
+6.5, 8.5, ..., 22.5        clk_cmp rises: magnitude decisions, bit 8 down to bit 0
 23                         last capture, data[9:0] registered, valid high for one
                            cycle, ph2 falls
 =========================  =========================================================
 
-Each decision and each DAC update has one full clock. The logic captures cmp at the next
-rising edge, and its routed netlist does so with the comparator at its whole 6 ns (setup
-slack +0.26 ns at the flow's slow corner with the 5 % derate, ``doc/records/flow.rst``).
-Acquisition lasts 2.5 clocks (20.8 ns at 5 MS/s). The code of a sample is registered at
-edge 23 of the frame in which it was taken, and it stays on data until edge 23 of the
-next frame.
+Each decision has two clocks. The comparator fires half a clock after the rising edge
+that set its DAC lines and is captured half a clock after it fires, so the DAC, the ph2
+gate and the preamp settle for one and a half clocks less the logic's delay to the DAC
+lines, and the preamp has about five of its time constants at the slow corners between
+rejoining the nodes and the sign decision. The decision timing of the frame is in the
+section on the comparator below. Acquisition lasts 2.5 clocks (20.8 ns at 5 MS/s). The
+code of a sample is registered at edge 23 of the frame in which it was taken, and it
+stays on data until edge 23 of the next frame.
 
 Electrical characteristics
 --------------------------

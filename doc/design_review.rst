@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers had the
 requirements and the plan only, and each finding below came with a failing case
 worked by hand. The plan already carries every fix. The last column names the test
 or run that covers the finding, and what it showed. A second review of the
-signed-off converter found R17 to R22. R17 and R19 are not mended yet, and both
-stand in ``signoff/pending``.
+signed-off converter found R17 to R22, and a review of the comparator clock in
+``sar_core`` found R23. R17 and R19 are not mended yet, and both stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -239,3 +240,10 @@ Its findings and the fixes made for them are below.
        (``benches/sar_ctrl.inc``).
      - The conversion rows and the 10 MS/s stretch, traced at tt in
        ``doc/records/stretch.rst``.
+   * - R23
+     - The preamp rejoined the nodes one time constant before the sign clock, so moving
+       inputs near zero got the wrong sign at the slow corners.
+     - high
+     - clk_cmp moves to the falling clock edge.
+     - The ``moving``, ``moving_sign`` and ``bit8_trial`` rows at every corner, and
+       ``make record-late``.

@@ -302,3 +302,52 @@ which needs ``dnl`` to pass first, could catch nothing.
 Fix: the model decks that hold the flip-flop (noise, decision and the chain deck) give
 clk_cmp a ``.nodeset`` of 0, and the noise deck's operating point at ss_hot then converges
 without a transient start.
+
+Comparator fired before its preamp had settled
+----------------------------------------------
+
+With clk_cmp on the rising edge of the clock, the preamp rejoined the comparator nodes
+0.8 to 1.1 ns before the sign clock, about one preamp time constant, and each magnitude
+decision had 6 ns from its DAC lines to the latch clock for the bit switch, the ph2 gate
+and the preamp together. While the preamp gates are parted from the nodes they keep the
+level of node X when ph1e opened, which for a moving input carries the drop of the
+tracking current in the ph1e switch, so near zero the sign followed the input's slope.
+After a large sign decision the preamp output still carried part of it at bit 8. No
+held input showed either, and the offset deck switched its phases at ideal edges.
+
+The first runs of the rows that show it, with the old frame (``signoff sim`` of the
+moving tone and the bit-8 trial benches as first written, truncation tolerance 7):
+
+=====================================  ==========================================
+Run                                    Figure
+=====================================  ==========================================
+moving tone, worst error after a fit   0.42 LSB at tt, 4.09 at ss_cold, 4.92 at
+                                       ss_hot, 1.09 at ff_hot, 7.46 at ff_low_hot
+moving tone, codes of the wrong sign   2 at ss_cold and ss_hot, 1 at ff_low_hot
+bit-8 trial, worst error               6.5 LSB at ss_hot (768 and 255 for inputs
+                                       3 and 6 LSB short), 0.5 at the other four
+offset σ in the frame's timing, 30     5.24 mV at tt (2.56 mV with ideal edges)
+seeds
+=====================================  ==========================================
+
+Fix: the comparator clock flip-flop in ``sar_core`` takes the falling edge of the clock
+pin through a ``clkinv_2``, and the logic sets ``cmp_en`` on the rising edge. Every
+decision moves half a clock later, so the preamp rejoins the nodes about 5 ns before the
+sign clock and each magnitude decision comes about 10 ns after its DAC lines. The
+comparator keeps 2.0 ns from clk_cmp to the capture in the logic's constraint, held by
+the ``comparator_frame`` row, where it decides 0.8 mV in about 1 ns at the slow corner.
+
+Loose truncation tolerance flipped comparator decisions
+-------------------------------------------------------
+
+ngspice lowers the truncation tolerance from 7 to 1 for the whole circuit once a bridge
+or d_cosim device is present. Set back to 7 with steps of at most 250 ps, the conversion
+decks ran twice as fast and matched the strict run within 0.1 mV at ss_cold in the old
+frame. In the new frame the comparator fires 0.45 ns after a clock edge instead of
+0.26 ns, where the steps have grown again, and the StrongARM's regeneration was
+integrated too coarsely: the conversion row at ss_cold gave 1.083 LSB, with a bit-1
+decision on -1.0 mV at the nodes and the preamp output at -8.9 mV coming out wrong, and
+2.18 LSB with the schematic comparator. The strict run converts the same frames right.
+
+Fix: the conversion decks set the tolerance to 3, which matches the strict run within
+0.03 mV of residue at ss_cold and takes two thirds of its time.

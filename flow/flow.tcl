@@ -10,6 +10,8 @@ namespace eval flow {
     variable port_groups {cmp_en ph1 ph1e ph2 rst up dn}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable frame_table signoff/comparator.toml
+    variable frame_row comparator_frame
 }
 
 proc flow::read_report {path} {
@@ -33,6 +35,61 @@ proc flow::last_match {pattern text what} {
 proc flow::literal {text} {
     regsub -all {[][$^.*+?(){}|\\]} $text {\\&} text
     return $text
+}
+
+# Read the max of one spec row of a sign-off table
+# Only the row itself is parsed. The row must appear once and hold a positive number.
+proc flow::row_max {path row} {
+    variable number
+    if {![file isfile $path]} {
+        error "flow: no table $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # Gather the keys of every spec table
+    set rows {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\[} $line]} {
+            if {$inside} {
+                lappend rows $keys
+            }
+            set inside [regexp {^\s*\[\[spec\]\]\s*(#.*)?$} $line]
+            set keys [dict create]
+        } elseif {$inside && [regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            dict set keys $key $value
+        }
+    }
+    if {$inside} {
+        lappend rows $keys
+    }
+
+    # Pick the named row
+    set found {}
+    foreach keys $rows {
+        if {[dict exists $keys name]
+                && [regexp {^(?:"([^"]*)"|'([^']*)')\s*(#.*)?$} [dict get $keys name] -> double single]
+                && "$double$single" eq $row} {
+            lappend found $keys
+        }
+    }
+    if {[llength $found] == 0} {
+        error "flow: no row $row in $path"
+    }
+    if {[llength $found] > 1} {
+        error "flow: more than one row $row in $path"
+    }
+    set keys [lindex $found 0]
+    if {![dict exists $keys max]} {
+        error "flow: row $row in $path has no max"
+    }
+    set value [dict get $keys max]
+    if {![regexp "^($number)\\s*(#.*)?\$" $value -> figure] || $figure <= 0} {
+        error "flow: unreadable max of row $row in $path: $value"
+    }
+    return $figure
 }
 
 # Count the detailed-route violations
@@ -293,6 +350,14 @@ proc flow::main {work} {
     variable corners
     variable libraries
     variable root
+    variable frame_table
+    variable frame_row
+
+    # Hand the comparator's decision time to the constraint
+    # The stock flow reads the SDC itself, so the figure travels in the environment.
+    set resolve [row_max [file join $root $frame_table] $frame_row]
+    set ::env(COMPARATOR_RESOLVE_NS) $resolve
+    puts "flow: comparator decision time $resolve ns from row $frame_row of $frame_table"
 
     foreach name {FLOW_HOME PDK_ROOT} {
         if {![info exists ::env($name)]} {

@@ -5,13 +5,14 @@
 // Coupled chain and comparator
 // Every voltage is referred to the differential converter input. The held value is
 //   held = s0 + s1 v + s2 v^2 + s3 v^3 + m v_prev + (a0 + a2 v^2) v' + n_ktc
-// and the comparator sets cmp high when held - L - v_os(cmp) + n_cmp > 0, where the DAC
-// level is
+// and the comparator sets cmp high when held - L - v_os(cmp, |d|) + n_cmp > 0, where the
+// DAC level is
 //   L = sum(up_k w_up_k) - sum(dn_k w_dn_k)
 // with w_up and w_dn the thresholds of the whole chain (sampler, DAC and comparator nodes),
 // v' the input slope at the sample, whose lag a0 + a2 v^2 grows with the input gates'
-// resistance toward the ends, and v_os the comparator threshold, which follows the last
-// decision.
+// resistance toward the ends, and v_os the comparator threshold, which follows the sign
+// and the size |d| of the last decision. The sign decision adds k_s v' to the held value,
+// the part of the input's slope that reaches the decision beyond the tracking lag.
 module sar_adc_analog (
     input  real        vin,
     input  real        vin_slope,
@@ -30,12 +31,18 @@ module sar_adc_analog (
     real up_weight [0:8];
     real dn_weight [0:8];
     real offset_after_low, offset_after_high, node_gain;
+    real offset_after_large_low, offset_after_large_high, small_decision, large_decision;
+    real sign_slope;
     real decision_1mv_ns, decision_tau_ns, decision_floor_ns, clock_to_output_ns;
     real period_ns;
     real ktc_sigma, comparator_sigma;
 
     real    held;
+    real    slope_at_sample;
     real    previous_input;
+    real    last_size;
+    real    size_at_sample;
+    logic   sign_next;
     integer noise_on;
     integer seed;
     logic   cmp_at_sample;
@@ -86,9 +93,17 @@ module sar_adc_analog (
         return level;
     endfunction
 
-    // Comparator threshold after a decision
-    function automatic real offset_after(input logic last);
-        return last ? offset_after_high : offset_after_low;
+    // Comparator threshold after a decision of a given sign and size
+    // The threshold moves from its value after a small decision to its value after a large
+    // one in proportion to the size, and stays at the ends outside them.
+    function automatic real offset_after(input logic last, input real size);
+        real after_small, after_large, weight;
+        after_small = last ? offset_after_high : offset_after_low;
+        after_large = last ? offset_after_large_high : offset_after_large_low;
+        weight = (size - small_decision) / (large_decision - small_decision);
+        if (weight < 0.0) weight = 0.0;
+        if (weight > 1.0) weight = 1.0;
+        return after_small + weight * (after_large - after_small);
     endfunction
 
     // Sign-first search on a held level, noise off
@@ -98,13 +113,19 @@ module sar_adc_analog (
         logic [8:0] magnitude;
         logic [8:0] trial;
         logic       above;
-        sign = (level - offset_after(cmp_at_sample)) > 0.0;
+        real        difference;
+        real        size;
+        difference = level + sign_slope * slope_at_sample - offset_after(cmp_at_sample, size_at_sample);
+        sign = difference > 0.0;
+        size = difference < 0.0 ? -difference : difference;
         above = sign;
         magnitude = '0;
         for (int k = 8; k >= 0; k--) begin
             trial = magnitude | (9'd1 << k);
-            above = sign ? (level - dac_level(trial, '0) - offset_after(above)) > 0.0
-                         : (level - dac_level('0, trial) - offset_after(above)) > 0.0;
+            difference = sign ? level - dac_level(trial, '0) - offset_after(above, size)
+                              : level - dac_level('0, trial) - offset_after(above, size);
+            above = difference > 0.0;
+            size = difference < 0.0 ? -difference : difference;
             if (above == sign) magnitude = trial;
         end
         return sign ? {1'b1, magnitude} : {1'b0, ~magnitude};
@@ -139,6 +160,11 @@ module sar_adc_analog (
         end
         offset_after_low   = read_parameter(handle, "offset_after_low");
         offset_after_high  = read_parameter(handle, "offset_after_high");
+        offset_after_large_low  = read_parameter(handle, "offset_after_large_low");
+        offset_after_large_high = read_parameter(handle, "offset_after_large_high");
+        small_decision     = read_parameter(handle, "small_decision");
+        large_decision     = read_parameter(handle, "large_decision");
+        sign_slope         = read_parameter(handle, "sign_slope");
         node_gain          = read_parameter(handle, "node_gain");
         decision_1mv_ns    = read_parameter(handle, "decision_1mv_ns");
         decision_tau_ns    = read_parameter(handle, "decision_tau_ns");
@@ -164,23 +190,32 @@ module sar_adc_analog (
                               * $itor($dist_normal(mismatch_seed, 0, 1000000)) / 1.0e6;
             end
         end
+        if (large_decision <= small_decision)
+            $fatal(1, "model: large_decision %g is not above small_decision %g", large_decision, small_decision);
         previous_input = 0.0;
         held = 0.0;
+        slope_at_sample = 0.0;
+        last_size = 0.0;
+        size_at_sample = 0.0;
+        sign_next = 1'b0;
         cmp = 1'b0;
     end
 
     // Take the sample as node X floats
     always @(negedge ph1e) begin
         held = sampled(vin, previous_input, vin_slope);
+        slope_at_sample = vin_slope;
         cmp_at_sample = cmp;
+        size_at_sample = last_size;
+        sign_next = 1'b1;
         if (noise_on != 0) held += ktc_sigma * gaussian();
         previous_input = vin;
     end
 
     // Decide on each comparator clock
     // The decision lands after the clock flip-flop's delay and the regeneration time. One
-    // that is not done a clock later is lost, and cmp keeps the last decision, as the
-    // output latch does.
+    // that is not done by the next rising edge of clk, half a clock later, is lost, and cmp
+    // keeps the last decision, as the output latch does.
     always @(posedge clk_cmp) begin : decide
         real    difference;
         real    overdrive;
@@ -188,9 +223,11 @@ module sar_adc_analog (
         logic   result;
 
         if (ph2 && !rst && !ph1e)
-            difference = held - dac_level(up, dn) - offset_after(cmp);
+            difference = held - dac_level(up, dn) - offset_after(cmp, last_size);
         else
-            difference = -offset_after(cmp);
+            difference = -offset_after(cmp, last_size);
+        if (sign_next) difference += sign_slope * slope_at_sample;
+        sign_next = 1'b0;
         if (noise_on != 0) difference += comparator_sigma * gaussian();
         result = difference > 0.0;
 
@@ -200,9 +237,10 @@ module sar_adc_analog (
         if (delay_ns < decision_floor_ns) delay_ns = decision_floor_ns;
         delay_ns += clock_to_output_ns;
 
-        if (delay_ns < period_ns) begin
+        if (delay_ns < period_ns / 2.0) begin
             #(delay_ns * 1.0e3);
             cmp = result;
+            last_size = difference < 0.0 ? -difference : difference;
         end
     end
 
@@ -236,9 +274,9 @@ module sar_adc_model (
         .valid   (valid)
     );
 
-    // Clock the comparator from the core's flip-flop
+    // Clock the comparator from the core's flip-flop on the falling edge
     // Its delay from clk is counted in the decision time.
-    always_ff @(posedge clk)
+    always_ff @(negedge clk)
         clk_cmp <= cmp_en;
 
     sar_adc_analog analog (

@@ -74,11 +74,11 @@ module sar_ctrl (
         else if (edge_count == 5'd2)     ph2 <= 1'b1;
         else if (edge_count == LAST - 5'd1) ph2 <= 1'b0;
 
-    // Enable the comparator clock for edges 4, 6, ... 22
-    // A flip-flop in sar_core clocked from the clock pin turns cmp_en into clk_cmp, so the
-    // comparator fires within one flip-flop delay of clk and keeps a whole clock to decide.
-    // cmp_en is set on the falling edge before, half a clock ahead of that flip-flop.
-    always_ff @(negedge clk or negedge run_n)
+    // Enable the comparator clock for edges 4.5, 6.5, ... 22.5
+    // A flip-flop in sar_core clocked on the falling edge of the clock pin turns cmp_en into
+    // clk_cmp, so the comparator fires half a clock after the rising edge that moves the DAC
+    // lines and decides by the next rising edge. cmp_en is set on the rising edge before.
+    always_ff @(posedge clk or negedge run_n)
         if (!run_n) cmp_en <= 1'b0;
         else        cmp_en <= (edge_count >= 5'd3) && (edge_count <= 5'd21) && edge_count[0];
 
@@ -111,7 +111,7 @@ module sar_ctrl (
 `endif
 
     // Take the sign and search the magnitude
-    // The decision of edge 2k is read at edge 2k+1, one clock after the comparator fired.
+    // The decision of edge 2k+0.5 is read at edge 2k+1, half a clock after the comparator fired.
     always_ff @(posedge sar_clk or negedge run_n)
         if (!run_n) begin
             sign      <= 1'b0;

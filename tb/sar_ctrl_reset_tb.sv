@@ -47,8 +47,8 @@ module sar_ctrl_reset_tb;
         if (clock_on) clk = ~clk;
     end
 
-    // Clock the comparator as the flip-flop in sar_core does
-    always @(posedge clk) clk_cmp <= cmp_en;
+    // Clock the comparator as the flip-flop in sar_core does, on the falling edge
+    always @(negedge clk) clk_cmp <= cmp_en;
 
     // Answer each comparator clock with a random decision
     always @(posedge clk_cmp) begin

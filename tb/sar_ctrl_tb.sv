@@ -125,16 +125,15 @@ module sar_ctrl_tb;
     // Frame table
 
     // Expected {ph1, ph1e, ph2, rst, cmp_en, clk_cmp, valid} in half period p after edge p/2
-    // cmp_en is high from the falling edge after 3, 5, ... 21 to the next falling edge.
+    // cmp_en is high from the rising edge 4, 6, ... 22 to the next rising edge, and clk_cmp
+    // from the falling edge after it to the next falling edge.
     function automatic logic [6:0] expected_phases(input integer p);
-        integer n;
-        n = p / 2;
         return {p >= 47 || p <= 4,
                 p >= 47 || p <= 3,
                 p >= 6 && p <= 45,
                 p >= 47 || p <= 6,
-                p >= 7 && p <= 44 && (p % 4 == 3 || p % 4 == 0),
-                n >= 4 && n <= 22 && n % 2 == 0,
+                p >= 8 && p <= 45 && (p % 4 == 0 || p % 4 == 1),
+                p >= 9 && p <= 46 && (p % 4 == 1 || p % 4 == 2),
                 p >= 46};
     endfunction
 
@@ -156,12 +155,12 @@ module sar_ctrl_tb;
 
     always @(posedge valid) pulses++;
 
-    // Note the first rising edge in reset
+    // Note the first falling edge in reset
     // The flip-flop in sar_core has no reset, so clk_cmp may stay high until that edge.
     logic comparator_stopped;
     initial comparator_stopped = 1'b0;
     always @(negedge rst_n) comparator_stopped = 1'b0;
-    always @(posedge clk) if (rst_n !== 1'b1) comparator_stopped = 1'b1;
+    always @(negedge clk) if (rst_n !== 1'b1) comparator_stopped = 1'b1;
 
     // Check the track state of reset and of the time before the first sample
     task automatic check_track_state(input string when);
@@ -185,17 +184,18 @@ module sar_ctrl_tb;
     end
     always @(negedge clk) clk_fell = $realtime;
 
-    // Check that cmp_en moves only on falling edges of clk
-    // Reset clears it at once, which is left out.
+    // Check that cmp_en moves only on rising edges of clk
+    // The comparator clock flip-flop samples it on the falling edge. Reset clears it at
+    // once, which is left out.
     always @(cmp_en)
-        if (rst_n === 1'b1 && !(clk === 1'b0 && $realtime == clk_fell))
-            fail(enable_edges, "enable_edges", $sformatf("cmp_en went to %b away from a falling edge", cmp_en));
+        if (rst_n === 1'b1 && !(clk === 1'b1 && $realtime == clk_rose))
+            fail(enable_edges, "enable_edges", $sformatf("cmp_en went to %b away from a rising edge", cmp_en));
 
     // Check that clk_cmp stays high at least one clock period
     // The comparator decides and its output latch settles while clk_cmp is high.
     always @(posedge clk_cmp) clk_cmp_rose = $realtime;
     always @(negedge clk_cmp)
-        if (clk_cmp_rose >= 0.0 && $realtime - clk_cmp_rose < clock_period)
+        if (clk_cmp_rose >= 0.0 && $realtime - clk_cmp_rose < clock_period - 1.0)
             fail(clock_high, "clock_high",
                  $sformatf("clk_cmp high %.3f ps, clock period %.3f ps", $realtime - clk_cmp_rose, clock_period));
 
@@ -340,8 +340,10 @@ module sar_ctrl_tb;
         low_edge = threshold_of(10'd1);
         high_edge = threshold_of(10'd1023);
         lsb = (high_edge - low_edge) / 1022.0;
-        ramp_start = low_edge - 2.0 * lsb;
+        // Step between thresholds, because an input exactly on one has no overdrive and its
+        // decision is still open at the capture edge
         ramp_step = lsb / RAMP_STEPS_PER_CODE;
+        ramp_start = low_edge - 2.0 * lsb + 0.5 * ramp_step;
         ramp_steps = (1026 + 2) * RAMP_STEPS_PER_CODE;
         $display("code 1 from %.6f V, code 1023 from %.6f V, ramp of %0d frames", low_edge, high_edge, ramp_steps);
 

@@ -66,7 +66,10 @@ if {$u <= 0} {
 set run_decision [block decision [file join $root benches model decision.sp]]
 set timing [figures::decision [figures::read_table [file join $run_decision decision.txt] 4]]
 set run [block threshold [file join $root benches model threshold.sp]]
-set thresholds [figures::threshold [figures::read_table [file join $run threshold.txt] 2]]
+set thresholds [figures::threshold [figures::read_table [file join $run threshold.txt] 3]]
+set run [block sign_slope [file join $root benches model sign_slope.sp]]
+set sign [figures::sign_slope [figures::read_table [file join $run sign_slope.txt] 2] \
+    [dict get $fit a0]]
 
 # Run the noise analyses
 set run [block noise [file join $root benches model noise.sp]]
@@ -110,8 +113,13 @@ for {set bit 0} {$bit < 9} {incr bit} {
     }
 }
 lappend parameters \
-    offset_after_low [expr {-$u * [dict get $thresholds 0]}] "threshold, chain gain" \
-    offset_after_high [expr {-$u * [dict get $thresholds 1]}] "threshold, chain gain" \
+    offset_after_low [expr {-$u * [dict get $thresholds small,0]}] "threshold, chain gain" \
+    offset_after_high [expr {-$u * [dict get $thresholds small,1]}] "threshold, chain gain" \
+    offset_after_large_low [expr {-$u * [dict get $thresholds large,0]}] "threshold, chain gain" \
+    offset_after_large_high [expr {-$u * [dict get $thresholds large,1]}] "threshold, chain gain" \
+    small_decision [dict get $thresholds small,prior] "threshold, prior plate step" \
+    large_decision [dict get $thresholds large,prior] "threshold, prior plate step" \
+    sign_slope $sign "sign slope, less the chain's tracking lag" \
     node_gain [expr {1.0 / $u}] chain \
     decision_1mv_ns [dict get $timing at_1mv_ns] decision \
     decision_tau_ns [dict get $timing tau_ns] decision \

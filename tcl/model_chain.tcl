@@ -77,10 +77,10 @@ proc chain::deck {frames} {
     append text "vrst rst 0 pulse({vdd} 0 {t0 + 3.5*tc} {edge} {edge} {3*tc - edge} {7*tc})\n"
     append text "vcmp_en cmp_en 0 0\n\n"
 
-    # Comparator clock, held low from one clock edge with cmp_en low
+    # Comparator clock, held low from one falling clock edge with cmp_en low
     append text "* Clear the comparator clock flip-flop, whose operating point may hold either state,\n"
     append text "* and guess its low state for the operating point, as in the noise deck\n"
-    append text "vclk clk 0 pwl(0 0 {edge} {vdd})\n.nodeset v(xcore.clk_cmp)=0\n\n"
+    append text "vclk clk 0 pwl(0 {vdd} {edge} 0)\n.nodeset v(xcore.clk_cmp)=0\n\n"
 
     # DAC lines, from the code of each frame
     append text "* DAC codes\n"

@@ -99,7 +99,7 @@ proc model_deck::spiceinit {folder} {
 }
 
 # Run ngspice in batch in a folder; any error line fails the run
-proc model_deck::run {deck folder log} {
+proc model_deck::run {deck folder log {may_fail {}}} {
     spiceinit $folder
     set status [catch {exec -ignorestderr sh -c "cd '$folder' && ngspice -b '[file tail $deck]' > '$log' 2>&1"} message]
     set channel [open [file join $folder $log] r]
@@ -108,17 +108,25 @@ proc model_deck::run {deck folder log} {
     if {$status} {
         error "model_deck: ngspice failed on $deck: $message"
     }
-    check [file join $folder $log]
+    check [file join $folder $log] $may_fail
     return $text
 }
 
 # Fail on any error line of an ngspice log
-proc model_deck::check {log} {
+# A gmin stepping that fails is followed by the next method, so only the last one, source
+# stepping, fails the log. The measures named in may_fail may fail.
+proc model_deck::check {log {may_fail {}}} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|doAnalyses|failed} $line]} {
+        if {[regexp {^Warning: (Dynamic|True) gmin stepping failed$} $line]} {
+            continue
+        }
+        if {[regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!?\s*$} $line -> name] && $name in $may_fail} {
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)|simulation interrupted|doAnalyses|aborted|failed} $line]} {
             error "model_deck: $log: $line"
         }
     }

@@ -182,20 +182,45 @@ proc figures::decision {rows} {
         floor_ns [tcl::mathfunc::min {*}$floor]]
 }
 
-# Comparator thresholds from the search: rows of previous cmp and node level
+# Comparator thresholds from the search: rows of prior decision, previous cmp and node level
+# A prior below 0.1 V is a small one, the residue of the last bits, and one above it a
+# large one, the sign of a near full-scale input. Each size needs both signs, and a sign's
+# previous cmp must be the opposite of the other's.
 proc figures::threshold {rows} {
     set result {}
     foreach row $rows {
-        lassign $row previous level
+        lassign $row prior previous level
         if {$previous != 0 && $previous != 1} {
             error "figures: threshold row with previous cmp $previous"
         }
-        dict set result $previous $level
+        set size [expr {abs($prior) < 0.1 ? "small" : "large"}]
+        if {[dict exists $result $size,$previous]} {
+            error "figures: two thresholds after a $size decision with cmp $previous"
+        }
+        dict set result $size,$previous $level
+        dict set result $size,prior [expr {abs($prior)}]
     }
-    foreach previous {0 1} {
-        if {![dict exists $result $previous]} {
-            error "figures: no threshold after cmp $previous"
+    foreach size {small large} {
+        foreach previous {0 1} {
+            if {![dict exists $result $size,$previous]} {
+                error "figures: no threshold after a $size decision with cmp $previous"
+            }
         }
     }
     return $result
+}
+
+# Slope term of the sign decision from the thresholds of a rising and a falling input
+# The threshold T is the input at the sample at which the sign flips. The model decides
+# the sign on held + k v', with held carrying the chain's lag a0 v', so dT/dv' = -(a0 + k).
+proc figures::sign_slope {rows lag} {
+    if {[llength $rows] != 2} {
+        error "figures: the sign slope record has [llength $rows] rows, not 2"
+    }
+    lassign [lindex $rows 0] rising_slope rising
+    lassign [lindex $rows 1] falling_slope falling
+    if {!($rising_slope > 0) || $falling_slope != -$rising_slope} {
+        error "figures: the sign slope record needs a rising slope and its opposite, not $rising_slope and $falling_slope"
+    }
+    return [expr {-($rising - $falling) / (2.0 * $rising_slope) - $lag}]
 }

@@ -228,6 +228,36 @@ test group-garbled "a garbled path in the report fails" -body {
     flow::group_clock_to_output $report
 } -returnCodes error -result "flow: no arrival at output dn\[0\]"
 
+# Comparator decision time
+test frame-known "the named spec row gives its max, whatever else holds a max" -body {
+    flow::row_max [file join $cases flow_frame_rows.txt] comparator_frame
+} -result 1.75
+
+test frame-project "the project's own table holds the row" -body {
+    string is double -strict [flow::row_max [file join $here .. signoff comparator.toml] comparator_frame]
+} -result 1
+
+test frame-missing "a table without the row fails" -body {
+    flow::row_max [file join $cases flow_frame_missing.txt] comparator_frame
+} -returnCodes error -match glob -result "flow: no row comparator_frame in *flow_frame_missing.txt"
+
+test frame-garbled "a max that is not a number fails" -body {
+    flow::row_max [file join $cases flow_frame_garbled.txt] comparator_frame
+} -returnCodes error -match glob -result "flow: unreadable max of row comparator_frame in *: \"2.0 ns\""
+
+test frame-no-table "a missing table fails" -body {
+    flow::row_max [file join $cases flow_no_such_table.txt] comparator_frame
+} -returnCodes error -match glob -result "flow: no table *flow_no_such_table.txt"
+
+test frame-main "the flow stops on a missing row before it runs anything" -setup {
+    set saved $flow::frame_table
+    set flow::frame_table [file join $cases flow_frame_missing.txt]
+} -body {
+    flow::main [file join [temporaryDirectory] flow_frame_main]
+} -cleanup {
+    set flow::frame_table $saved
+} -returnCodes error -match glob -result "flow: no row comparator_frame in *flow_frame_missing.txt"
+
 # Timing script
 test sta-corner "the corner is named before the constraint is read" -body {
     set lines [split [flow::sta_script slow ss.lib results constraint.sdc report] \n]

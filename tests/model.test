@@ -84,14 +84,24 @@ test decision-no-edge {a small decision without a cmp edge fails} -body {
     figures::decision $rows
 } -returnCodes error -match glob -result {*no cmp edge*}
 
-test threshold-both {thresholds after each decision} -body {
-    set result [figures::threshold {{0 -0.0003} {1 -0.0001}}]
-    list [dict get $result 0] [dict get $result 1]
-} -result {-0.0003 -0.0001}
+test threshold-both {thresholds after each size and sign of decision} -body {
+    set result [figures::threshold {{0.003 0 -0.0003} {-0.003 1 -0.0001} {0.9 0 -0.0008} {-0.9 1 0.0004}}]
+    list [dict get $result small,0] [dict get $result small,1] [dict get $result large,0] \
+        [dict get $result large,1] [dict get $result small,prior] [dict get $result large,prior]
+} -result {-0.0003 -0.0001 -0.0008 0.0004 0.003 0.9}
+
+test threshold-order {the rows may come in any order} -body {
+    set result [figures::threshold {{-0.9 1 0.0004} {0.9 0 -0.0008} {-0.003 1 -0.0001} {0.003 0 -0.0003}}]
+    list [dict get $result small,0] [dict get $result large,1]
+} -result {-0.0003 0.0004}
 
 test threshold-missing {a missing threshold fails} -body {
-    figures::threshold {{0 -0.0003}}
-} -returnCodes error -match glob -result {*no threshold after cmp 1*}
+    figures::threshold {{0.003 0 -0.0003} {-0.003 1 -0.0001} {0.9 0 -0.0008}}
+} -returnCodes error -match glob -result {*no threshold after a large decision with cmp 1*}
+
+test threshold-same-cmp {two priors with the same previous cmp fail} -body {
+    figures::threshold {{0.003 0 -0.0003} {-0.003 0 -0.0001} {0.9 0 -0.0008} {-0.9 1 0.0004}}
+} -returnCodes error -match glob -result {*two thresholds after a small decision*}
 
 test table-garbled {a garbled record fails} -body {
     figures::read_table [file join $cases model_decision_garbled.txt] 4
@@ -150,5 +160,21 @@ test chain-fit {the fit returns the chain's own parameters} -body {
 test chain-levels-missing {a chain record without every read fails} -body {
     chain::levels [file join $cases model_chain_short.txt] 17
 } -returnCodes error -match glob -result {*no read*}
+
+test sign-slope-known {a threshold 3 mV lower on a rising input than on a falling one} -body {
+    format %.3e [figures::sign_slope {{12e6 -0.0015} {-12e6 0.0015}} 0.0]
+} -result 1.250e-10
+
+test sign-slope-lag {the chain's lag is taken off} -body {
+    format %.3e [figures::sign_slope {{12e6 -0.0015} {-12e6 0.0015}} 1e-10]
+} -result 2.500e-11
+
+test sign-slope-order {a falling row first fails} -body {
+    figures::sign_slope {{-12e6 0.0015} {12e6 -0.0015}} 0.0
+} -returnCodes error -match glob -result {*needs a rising slope*}
+
+test sign-slope-short {a record with one row fails} -body {
+    figures::sign_slope {{12e6 -0.0015}} 0.0
+} -returnCodes error -match glob -result {*1 rows, not 2*}
 
 cleanupTests

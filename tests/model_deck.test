@@ -69,8 +69,28 @@ test chain-core-ports-short {a sar_core with one port fewer does not match the d
     expr {[llength $ports] == [llength [lrange [card $chain_text xcore] 1 end-1]]}
 } -result 0
 
-test chain-clock-cleared {the chain deck gives the comparator clock flip-flop one edge with cmp_en low} -body {
+test chain-clock-cleared {the chain deck gives the comparator clock flip-flop one falling edge with cmp_en low} -body {
     list [join [card $chain_text vcmp_en]] [join [card $chain_text vclk]]
-} -result {{vcmp_en cmp_en 0 0} {vclk clk 0 pwl(0 0 {edge} {vdd})}}
+} -result {{vcmp_en cmp_en 0 0} {vclk clk 0 pwl(0 {vdd} {edge} 0)}}
+
+test check-gmin {a gmin stepping that a later method completes passes} -body {
+    model_deck::check [file join $cases model_ngspice_gmin.log]
+} -result {}
+
+test check-source {a failed source stepping fails} -body {
+    model_deck::check [file join $cases model_ngspice_source.log]
+} -returnCodes error -match glob -result {*source stepping failed*}
+
+test check-measure {a failed measure fails unless it may fail} -body {
+    model_deck::check [file join $cases model_ngspice_meas.log]
+} -returnCodes error -match glob -result {*t_clock*failed*}
+
+test check-measure-allowed {the measures named may fail} -body {
+    model_deck::check [file join $cases model_ngspice_meas.log] {t_clock node}
+} -result {}
+
+test check-measure-other {a measure not named still fails} -body {
+    model_deck::check [file join $cases model_ngspice_meas.log] {t_clock}
+} -returnCodes error -match glob -result {*node find*failed*}
 
 cleanupTests

@@ -4,7 +4,6 @@ sar_adc comparator decision time for the model
 .param tc={1/(24*rate)}
 .param large=30m
 .param edge=100p
-.param step_delay=1n
 .param decisions=8
 .param tstop={(2*decisions + 3.5)*tc}
 .csparam tc={tc}
@@ -14,11 +13,12 @@ sar_adc comparator decision time for the model
 .csparam edge={edge}
 
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/sar_ctrl.inc
 
 * Plate steps
-* The nodes float from 2 tc and the comparator fires one flip-flop delay after 4, 6,
-* 8 ... tc. The plate difference steps 1 ns after each odd edge, after clk_cmp has fallen
-* and before the logic's up and dn reach the DAC. The eight
+* The nodes float from 2 tc and the comparator fires one inverter and flip-flop delay
+* after 4.5, 6.5, 8.5 ... tc. The plate difference steps tco_dac after each odd edge, where
+* the logic's up and dn reach the DAC, while clk_cmp is still high. The eight
 * decisions give the decision time at 1 mV and 10 mV for each edge of cmp, each after a
 * large decision of the other sign.
 .param p1={-large}
@@ -30,21 +30,21 @@ sar_adc comparator decision time for the model
 .param p7={large}
 .param p8=-10m
 vplate_p plate_p_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 + p1/2}
-+ {5*tc + step_delay} {0.9 + p1/2} {5*tc + step_delay + edge} {0.9 + p2/2}
-+ {7*tc + step_delay} {0.9 + p2/2} {7*tc + step_delay + edge} {0.9 + p3/2}
-+ {9*tc + step_delay} {0.9 + p3/2} {9*tc + step_delay + edge} {0.9 + p4/2}
-+ {11*tc + step_delay} {0.9 + p4/2} {11*tc + step_delay + edge} {0.9 + p5/2}
-+ {13*tc + step_delay} {0.9 + p5/2} {13*tc + step_delay + edge} {0.9 + p6/2}
-+ {15*tc + step_delay} {0.9 + p6/2} {15*tc + step_delay + edge} {0.9 + p7/2}
-+ {17*tc + step_delay} {0.9 + p7/2} {17*tc + step_delay + edge} {0.9 + p8/2})
++ {5*tc + tco_dac} {0.9 + p1/2} {5*tc + tco_dac + edge} {0.9 + p2/2}
++ {7*tc + tco_dac} {0.9 + p2/2} {7*tc + tco_dac + edge} {0.9 + p3/2}
++ {9*tc + tco_dac} {0.9 + p3/2} {9*tc + tco_dac + edge} {0.9 + p4/2}
++ {11*tc + tco_dac} {0.9 + p4/2} {11*tc + tco_dac + edge} {0.9 + p5/2}
++ {13*tc + tco_dac} {0.9 + p5/2} {13*tc + tco_dac + edge} {0.9 + p6/2}
++ {15*tc + tco_dac} {0.9 + p6/2} {15*tc + tco_dac + edge} {0.9 + p7/2}
++ {17*tc + tco_dac} {0.9 + p7/2} {17*tc + tco_dac + edge} {0.9 + p8/2})
 vplate_n plate_n_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 - p1/2}
-+ {5*tc + step_delay} {0.9 - p1/2} {5*tc + step_delay + edge} {0.9 - p2/2}
-+ {7*tc + step_delay} {0.9 - p2/2} {7*tc + step_delay + edge} {0.9 - p3/2}
-+ {9*tc + step_delay} {0.9 - p3/2} {9*tc + step_delay + edge} {0.9 - p4/2}
-+ {11*tc + step_delay} {0.9 - p4/2} {11*tc + step_delay + edge} {0.9 - p5/2}
-+ {13*tc + step_delay} {0.9 - p5/2} {13*tc + step_delay + edge} {0.9 - p6/2}
-+ {15*tc + step_delay} {0.9 - p6/2} {15*tc + step_delay + edge} {0.9 - p7/2}
-+ {17*tc + step_delay} {0.9 - p7/2} {17*tc + step_delay + edge} {0.9 - p8/2})
++ {5*tc + tco_dac} {0.9 - p1/2} {5*tc + tco_dac + edge} {0.9 - p2/2}
++ {7*tc + tco_dac} {0.9 - p2/2} {7*tc + tco_dac + edge} {0.9 - p3/2}
++ {9*tc + tco_dac} {0.9 - p3/2} {9*tc + tco_dac + edge} {0.9 - p4/2}
++ {11*tc + tco_dac} {0.9 - p4/2} {11*tc + tco_dac + edge} {0.9 - p5/2}
++ {13*tc + tco_dac} {0.9 - p5/2} {13*tc + tco_dac + edge} {0.9 - p6/2}
++ {15*tc + tco_dac} {0.9 - p6/2} {15*tc + tco_dac + edge} {0.9 - p7/2}
++ {17*tc + tco_dac} {0.9 - p7/2} {17*tc + tco_dac + edge} {0.9 - p8/2})
 rplate_p plate_p_s plate_p 1k
 rplate_n plate_n_s plate_n 1k
 
@@ -62,11 +62,12 @@ rclk clk_s clk_r 50
 xclk clk_r 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * Comparator clock flip-flop, as in the core
-* cmp_en is low over the clock edges at 2 and 3 tc, which clear the flip-flop, and high
-* over 4, 6, 8 ... tc, as the logic sets it on the falling edge before.
-ven en_s 0 pulse(0 {vdd} {3.5*tc} {edge} {edge} {tc - edge} {2*tc})
+* cmp_en is low over the falling clock edges at 2.5 and 3.5 tc, which clear the flip-flop,
+* and high over 4.5, 6.5, 8.5 ... tc, as the logic sets it on the rising edge before.
+ven en_s 0 pulse(0 {vdd} {4*tc} {edge} {edge} {tc - edge} {2*tc})
 ren en_s cmp_en 50
-xflop clk cmp_en 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4
+xinv clk 0 0 vdd vdd clk_n sky130_fd_sc_hd__clkinv_2
+xflop clk_n cmp_en 0 0 vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4
 .nodeset v(clk_cmp)=0
 cclk_cmp clk_cmp 0 10f
 
@@ -85,8 +86,9 @@ xload_p outp 0 0 vdd vdd outp_load sky130_fd_sc_hd__buf_2
 run
 
 * Time the comparator clock from the clock net
-* The clock rises at 2, 3 and 4 tc, and the first comparator clock follows the third edge.
-meas tran clock_to_output trig v(clk) val=$&half rise=3 targ v(clk_cmp) val=$&half rise=1
+* The clock falls at 2.5, 3.5 and 4.5 tc, and the first comparator clock follows the third
+* falling edge.
+meas tran clock_to_output trig v(clk) val=$&half fall=3 targ v(clk_cmp) val=$&half rise=1
 let clock_to_output_ns = 1e9*clock_to_output
 echo "clock_to_output_ns = $&clock_to_output_ns" > clock.txt
 

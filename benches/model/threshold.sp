@@ -11,17 +11,20 @@ sar_adc comparator threshold after each decision, for the model
 .csparam tstop={tstop}
 
 .include $ROOT/benches/sources.inc
+.include $ROOT/benches/sar_ctrl.inc
 
 * Plate steps
-* A 3 mV decision of either sign at 4 tc, then the probe 200 ps after the clk_cmp fall,
-* decided at 6 tc. The last decision moves the threshold, so it is searched after each
-* sign. 3 mV is the residue that the last bits of a conversion follow, where most
-* decisions near a threshold fall. After a 30 mV decision the two thresholds lay 0.19 mV
-* apart at ss_cold, against 0.03 mV after 3 mV.
+* A decision of either sign at 4 tc, then the probe, decided at 6 tc. The probe arrives as
+* the DAC lines do in the frame, tco_dac after the capture edge half a clock after the
+* decision, while clk_cmp is still high. The last decision moves the threshold, so it is
+* searched after each sign of a 3 mV decision, the residue that the last bits of a
+* conversion follow, and of a 0.9 V one, the sign decision of a near full-scale input
+* that the bit-8 decision follows.
+.param probe_at={4.5*tc + tco_dac}
 vplate_p plate_p_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 + prior/2}
-+ {5*tc + 200p} {0.9 + prior/2} {5*tc + 200p + edge} {0.9 + probe/2})
++ {probe_at} {0.9 + prior/2} {probe_at + edge} {0.9 + probe/2})
 vplate_n plate_n_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 - prior/2}
-+ {5*tc + 200p} {0.9 - prior/2} {5*tc + 200p + edge} {0.9 - probe/2})
++ {probe_at} {0.9 - prior/2} {probe_at + edge} {0.9 - probe/2})
 rplate_p plate_p_s plate_p 1k
 rplate_n plate_n_s plate_n 1k
 
@@ -47,17 +50,18 @@ xload_p outp 0 0 vdd vdd outp_load sky130_fd_sc_hd__buf_2
 .save v(cmpp) v(cmpn) v(clk_cmp) v(cmp)
 
 .control
-* Search the node level at which the second decision flips, after each sign of the first
-* The nodes follow the plates, and cmp is high for a level below the threshold. Ten halvings of the 4 mV plate window
-* leave about 4 uV, and the node level of the last probe is the threshold.
-echo "* prior_cmp threshold_node_v" > threshold.txt
+* Search the node level at which the second decision flips, after each first decision
+* The nodes follow the plates, and cmp is high for a level below the threshold. Eleven
+* halvings of the 8 mV plate window leave about 4 uV, and the node level of the last probe
+* is the threshold.
+echo "* prior_v prior_cmp threshold_node_v" > threshold.txt
 let t_read = 7*tc - 100p
-foreach prior 3m -3m
+foreach prior 0.003 -0.003 0.9 -0.9
   alterparam prior = $prior
-  let low = -2m
-  let high = 2m
+  let low = -4m
+  let high = 4m
   let passes = 0
-  while passes lt 10
+  while passes lt 11
     let middle = (low + high)/2
     alterparam probe = $&middle
     reset
@@ -75,7 +79,7 @@ foreach prior 3m -3m
   meas tran first find v(cmp) at=5*tc
   meas tran level find node at=$&t_edge
   let prior_cmp = first gt half
-  echo "$&prior_cmp $&level" >> threshold.txt
+  echo "$prior $&prior_cmp $&level" >> threshold.txt
 end
 .endc
 

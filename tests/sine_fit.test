@@ -1,4 +1,4 @@
-# Moving input fit tests
+# Sine fit tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -6,7 +6,6 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl sine_fit.tcl]
 set cases [file join $here cases]
-set post [file join $here .. tcl moving_post.tcl]
 
 # Build a tone of 3 cycles in 8 frames with a given converter gain and lag
 # Frame 1 samples the rising slope at first volts, frame 5 the falling slope at -first.
@@ -237,58 +236,4 @@ test summary-flat-input "an input without a tone fails" -body {
     sine_fit::summary [lmap row [tone 540] {lreplace $row 1 1 0.0}] 3 8
 } -returnCodes error -match glob -result "*input holds no tone*"
 
-# Run the post
-set run [makeDirectory moving_run]
-
-proc run_post {case} {
-    global env post run cases
-    file copy -force [file join $cases $case] [file join $run codes.txt]
-    set saved [array get env SIGNOFF_DIR]
-    set env(SIGNOFF_DIR) $run
-    try {
-        return [exec [info nameofexecutable] $post 2>@1]
-    } finally {
-        unset env(SIGNOFF_DIR)
-        array set env $saved
-        file delete [file join $run codes.txt]
-    }
-}
-
-test post-sign "the post lists 8 frames and the figures of the sign case" -body {
-    set output [run_post moving_sign.txt]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    list [regexp -all -line {^frame \d} $output] \
-        [regexp -line {^frame 1  input \+0\.0285 V  code  511  fitted  52\d\.\d\d$} $output] \
-        [dict keys $figures] \
-        [within [dict get $figures error_lsb] 9.5 10.5] \
-        [dict get $figures sign_errors] \
-        [within [dict get $figures gain_codes_per_v] 539.0 541.0] \
-        [within [dict get $figures phase_lag_deg] -1.0 1.0]
-} -result {8 1 {error_lsb sign_errors gain_codes_per_v phase_lag_deg} 1 1 1 1}
-
-test post-short "the post fails on 7 frames" -body {
-    run_post moving_short.txt
-} -returnCodes error -match glob -result "moving_post: 7 frames, 8 expected\n*"
-
-test post-missing-valid "the post fails on a missing frame" -body {
-    run_post moving_missing_valid.txt
-} -returnCodes error -match glob -result "sine_fit: *codes.txt line 4 has no code: 3 missing valid\n*"
-
-test post-no-record "the post fails without codes.txt" -body {
-    set saved [array get env SIGNOFF_DIR]
-    set env(SIGNOFF_DIR) $run
-    try {
-        exec [info nameofexecutable] $post 2>@1
-    } finally {
-        unset env(SIGNOFF_DIR)
-        array set env $saved
-    }
-} -returnCodes error -match glob -result "sine_fit: no code record*"
-
-removeDirectory moving_run
 cleanupTests

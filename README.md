@@ -21,8 +21,8 @@ The comparator nodes see cmpp - cmpn = alpha (Vx - VA), with alpha = Cc/(Cc + Cx
 | `sampler` | `cells/sampler.spice` | LVT input gates on ph1, two 0.6 pF MIM coupling capacitors, LVT gates to the DAC tops on ph2 |
 | `comparator` | `cells/comparator.spice`, drawn by `layout/comparator.tcl` | LVT node switches to vcmc on ph1e, LVT preamp connection switches on conn_b, LVT preamp with res_high_po_1p41 loads and a mirror tail from ibias, StrongARM latch, output latch; drawn in Magic with a cross-quad preamp pair and interdigitated loads (`doc/comparator_layout.png`) |
 | `cdac_half` | `cells/cdac_half.spice` | 9-bit binary MIM array plus dummy (512 units of 1.5 um), three-way bottom-plate switches with break-before-make drivers, LVT top-plate reset to vcm |
-| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, a kit NOR for conn_b (ph1e or the opened top reset), a kit flip-flop (`dfxtp_4`) on the clock pin that turns `cmp_en` into clk_cmp, estimated wire loads |
-| `sar_ctrl` | `rtl/sar_ctrl.sv`, through the OpenROAD flow by `flow/flow.tcl` | frame counter, sign-first SAR register with clock gates, phases, comparator clock enable, output register |
+| `sar_core` | `cells/sar_core.spice` | the four leaves, kit inverters for every phase, a kit NOR for conn_b (ph1e or the opened top reset), a kit flip-flop (`dfxtp_4`) that turns `cmp_en` into clk_cmp on the falling edge of the clock pin through a kit `clkinv_2`, estimated wire loads |
+| `sar_ctrl` | `rtl/sar_ctrl.sv`, through the OpenROAD flow by `flow/flow.tcl` | frame counter, sign-first SAR register with clock gates, phases, comparator clock enable (set on the rising edge), output register |
 
 ## Pins
 
