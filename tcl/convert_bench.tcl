@@ -7,17 +7,8 @@ source [file join $here bit8.tcl]
 source [file join $here sine_fit.tcl]
 
 set root [file dirname $here]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "convert: $name is not set"
-        exit 1
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set corner $env(SIGNOFF_CORNER)
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set library $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set settings [model_deck::settings convert]
+dict with settings {}
 
 # Take the rate and bridge delays given to the run
 # A later .param wins in ngspice, so each one given is set again at the end of the deck.

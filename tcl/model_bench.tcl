@@ -9,17 +9,8 @@ source [file join $here spectrum.tcl]
 source [file join $here model_run.tcl]
 
 set root [file dirname $here]
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        puts stderr "model: $name is not set"
-        exit 1
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set corner $env(SIGNOFF_CORNER)
-set header [file normalize $env(SIGNOFF_HEADER)]
-set netlist [file normalize $env(SIGNOFF_NETLIST)]
-set library $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set settings [model_deck::settings model]
+dict with settings {}
 
 # Write a deck from a bench body into its own folder
 proc prepare {name body} {

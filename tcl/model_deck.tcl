@@ -5,6 +5,23 @@ namespace eval model_deck {
     namespace export stdcells write run
 }
 
+# Read the settings that sign-off gives a command bench
+# The result holds the run folder, corner, header, netlist and kit cell library, and a
+# missing setting fails.
+proc model_deck::settings {label} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$label: $name is not set"
+        }
+    }
+    return [dict create \
+        folder [file normalize $::env(SIGNOFF_DIR)] \
+        corner $::env(SIGNOFF_CORNER) \
+        header [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice]
+}
+
 # Copy the kit cells that the text instantiates from the kit's SPICE library
 proc model_deck::stdcells {text library} {
     if {![file isfile $library]} {

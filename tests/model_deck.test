@@ -93,4 +93,33 @@ test check-measure-other {a measure not named still fails} -body {
     model_deck::check [file join $cases model_ngspice_meas.log] {t_clock}
 } -returnCodes error -match glob -result {*node find*failed*}
 
+test settings-all {the settings of a command bench come back by name} -setup {
+    set saved [array get env]
+    foreach {name value} {SIGNOFF_DIR /tmp/run SIGNOFF_HEADER /tmp/run/header.spice
+            SIGNOFF_NETLIST /tmp/run/cells.spice SIGNOFF_CORNER ss_hot PDK_ROOT /opt/kit} {
+        set env($name) $value
+    }
+} -body {
+    set settings [model_deck::settings bench]
+    list [dict get $settings folder] [dict get $settings corner] [dict get $settings header] \
+        [dict get $settings library]
+} -cleanup {
+    array unset env
+    array set env $saved
+} -result {/tmp/run ss_hot /tmp/run/header.spice /opt/kit/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}
+
+test settings-missing {a missing setting fails with the bench's name} -setup {
+    set saved [array get env]
+    foreach {name value} {SIGNOFF_DIR /tmp/run SIGNOFF_HEADER /tmp/run/header.spice
+            SIGNOFF_CORNER tt PDK_ROOT /opt/kit} {
+        set env($name) $value
+    }
+    unset -nocomplain env(SIGNOFF_NETLIST)
+} -body {
+    model_deck::settings bench
+} -cleanup {
+    array unset env
+    array set env $saved
+} -returnCodes error -result {bench: SIGNOFF_NETLIST is not set}
+
 cleanupTests
