@@ -37,11 +37,13 @@ doc/comparator_layout.png: $(BUILD)/layout/comparator.gds layout/plot_comparator
 plots: doc/comparator_layout.png
 
 # Convert the eight held inputs at typical on the drawn comparator
-# trials=0 leaves out the moving tone and the bit-8 trials, which make check runs.
+# The records configuration holds no row of the moving tone or the bit-8 trials, so
+# trials=0 leaves them out here, and make check runs them.
 convert: $(COSIM) layout
-	signoff sim signoff/sar_adc.toml convert --corner tt --at trials=0
+	signoff sim benches/records.toml convert --corner tt --samples 0 --at trials=0 \
+		--out $(BUILD)/convert
 	@echo "codes at tt, 5 MS/s:"
-	@cat $(BUILD)/signoff/sar_adc.sim.convert/spec/convert/tt_trials_0.0/row/codes.txt
+	@cat $(BUILD)/convert/spec/convert/tt_trials_0.0/row/codes.txt
 
 # Run the measurement tests
 test:

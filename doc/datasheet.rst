@@ -385,8 +385,60 @@ Input      tt, positive  tt, negative  ss_cold, positive  ss_cold, negative
 
 The deck is ``benches/decision_sweep.sp``, run by ``signoff sim benches/records.toml
 decision_sweep --corner C`` at tt and ss_cold. It writes ``decision_sweep.txt`` and
-prints ``wrong_decisions`` (0 at both corners) and ``slowest_ns``. Every decision ends
-well inside the 8.33 ns clock, and in the 3.4 ns that a decision has at 10 MS/s.
+prints ``wrong_decisions`` (0 at both corners) and ``slowest_ns``. These runs were made
+with a buffer in place of the comparator clock flip-flop, before the comparator clock
+moved to the falling edge, and have not been rerun.
+
+Decision timing of the frame
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+clk_cmp rises half a clock after the rising edge that sets the DAC lines, and the logic
+captures cmp half a clock after that. In the routed logic's constraint the comparator
+has 2.0 ns from clk_cmp to the capture, after 1.14 ns from the clock pin to clk_cmp at the
+flow's slow corner with its 5 % derate (the ``comparator_frame`` row holds the
+comparator's decision on 0.8 mV to that figure). In the transistor benches clk_cmp
+rises 0.28 ns after the clock net at tt and 0.47 ns at ss_cold (schematic, the model
+bench's decision runs), so cmp has about 3.7 ns. The conversion bench prints the times
+of the first converted frame:
+
+==========  ===============  ==================  ===================
+Corner      ph2 to rst (ns)  preamp rejoins to   DAC lines to bit-8
+                             sign clock (ns)     clock (ns)
+==========  ===============  ==================  ===================
+tt          4.80             5.30                9.93
+ss_cold     4.87             5.12                10.14
+ss_hot      4.75             5.03                10.07
+ff_hot      4.75             5.27                9.84
+ff_low_hot  4.75             5.01                9.92
+==========  ===============  ==================  ===================
+
+The preamp rejoins the nodes when conn_b falls, once the top reset is off. With the
+comparator clock on the rising edge these times were 0.83 to 1.1 ns and 6.0 ns, and a
+moving input near zero got the wrong sign at the slow corners (``doc/failures.rst``).
+
+Each logic output group reaches ``sar_core`` after its own delay. The benches give every
+group its clock-to-output at the flow's slow corner at every corner, so every row holds
+with these arrivals at every corner, and ``make record-late`` holds the conversion,
+moving and bit-8 rows at every corner with up and dn 0.3 ns later still
+(``doc/records/late.rst``). The order of the frame bounds the others:
+
+=========  =========  ==========  ==========  =============================================
+Group      Launched   Slow corner Run at      Latest arrival the frame allows
+                      (ns)        (ns)
+=========  =========  ==========  ==========  =============================================
+cmp_en     rising     1.77        1.77        half a clock less the flip-flop's setup,
+                                              3.77 ns (0.40 ns at ``ss_n40C_1v60``)
+ph1e       rising 2   2.70        2.70        before ph1 falls, half a clock plus the ph1
+                                              delay, 6.62 ns
+ph1        falling    2.45        2.45        before ph2 rises, half a clock plus the ph2
+                                              delay, 6.01 ns
+ph2        rising 3   1.84        1.84        before rst falls, half a clock plus the rst
+                                              delay, 6.58 ns
+rst        falling    2.41        2.41        each ns later takes one ns from the preamp's
+                                              time before the sign clock, above
+up, dn     rising     2.82        3.12        each ns later takes one ns from the DAC
+                                              lines to the next decision, above
+=========  =========  ==========  ==========  =============================================
 
 Linearity and spectrum
 ----------------------
@@ -545,14 +597,13 @@ and it misses the 59 dB stretch at ss_cold.
 
 The converter is sized for 5 MS/s. At 10 MS/s the same frame runs at 240 MHz, so a clock
 is 4.17 ns and half a clock 2.08 ns. The routed logic at its slow corner sends up and dn
-2.77 ns after the rising edge and rst 2.42 ns after the falling edge, and the transistor
-benches give every corner these delays. The DAC then has 1.4 ns to settle before the
-next comparator clock, and the sign is decided before the top reset opens. At ss_cold
-``cmp_en`` also arrives inside the flip-flop's setup time, and comparator clocks go
-missing. The stretch row of the conversion misses at every corner (72 to 466 LSB in the
-clean-clone CI run, 76.1 LSB at tt). With the DAC lines at 1.0 ns the tt error falls to
-2.6 LSB (``doc/records/stretch.rst``), so a 10 MS/s converter needs faster control
-outputs than this routed logic gives at its slow corner.
+2.82 ns after the rising edge and rst 2.41 ns after the falling edge, and the transistor
+benches give every corner these delays. The preamp then rejoins the nodes only 0.8 to
+1.2 ns before the sign clock, and the DAC lines arrive 3.6 to 3.9 ns before the next
+comparator clock. The stretch row of the conversion holds at ss_cold, ff_hot and
+ff_low_hot (0.655, 0.464 and 0.464 LSB) and misses at tt and ss_hot (2.452 and 4.035 LSB)
+in the clean-clone CI run. A 10 MS/s converter needs a frame of its own, with faster
+control outputs than this routed logic gives at its slow corner.
 
 What is unmet
 -------------

@@ -1,6 +1,11 @@
 Conversion at 10 MS/s
 =====================
 
+This trace was made with the earlier frame, in which the comparator clock rose one
+flip-flop delay after the rising edge of the clock, and has not been rerun since the
+comparator clock moved to the falling edge. The stretch row's present figures are in
+``signoff/pending``.
+
 The ``convert_10msps`` stretch row converts the eight held inputs of the conversion row
 at twice the rate, 240 MHz clock, with every other part of the frame unchanged. The
 d_cosim bridges delay each port group by its clock-to-output at the flow's slow corner
@@ -31,7 +36,7 @@ both at 1.0 ns                      both       105 224 335 454 569 688 799     2
 ==================================  =========  =============================  =========
 
 The error is the largest distance of a code from the line fitted through all eight, in
-LSB (``tcl/convert_post.tcl``). The last line is the conversion row of the clean-clone
+LSB (``tcl/linearity.tcl``). The last line is the conversion row of the clean-clone
 CI run.
 
 The DAC lines break the frame at 10 MS/s. up and dn arrive 2.77 ns after the capture
