@@ -87,8 +87,8 @@ echo "lines_to_bit8_ns = $&lines_to_bit8_ns"
 
 * Read the code and residues of every frame
 * The input is read where ph1e falls, which takes the sample. valid rises at edge 23 of
-* each frame. A failed meas keeps its last value in a loop, so
-* a frame whose valid edge is not later than the last one is written as missing, which
+* each frame. A failed meas keeps its last value in a loop, so a frame whose valid edge
+* is not later than the last one is written as missing, which
 * the posts refuse. The residue is the comparator node difference 100 ps before each of
 * the last five comparator clock rises of the frame (bits 4 to 0), ten rises a frame
 * counted from t0. Where the comparator clock flip-flop misses cmp_en, as at 10 MS/s with

@@ -25,9 +25,9 @@ xconn_a ph1e rst_b vss vss vdd vdd conn_b sky130_fd_sc_hd__nor2_1
 * Comparator clock
 * The falling edge of the clock pin retimes cmp_en, so the comparator fires half a clock
 * after the rising edge that moves the DAC lines and stays clocked for a whole clock. The
-* sign decision then comes at least 5 ns after the preamp rejoins the nodes, and each
-* magnitude decision 10 ns after its DAC lines. The flip-flop has no reset, and the clock
-* edges in reset, with cmp_en low, clear it.
+* sign decision then comes about 5 ns after the preamp rejoins the nodes, and each
+* magnitude decision about 10 ns after its DAC lines. The flip-flop has no reset, and the
+* clock edges in reset, with cmp_en low, clear it.
 xclk_inv clk vss vss vdd vdd clk_n sky130_fd_sc_hd__clkinv_2 $ one stage, about 0.1 ns on the comparator clock
 xclk_ff clk_n cmp_en vss vss vdd vdd clk_cmp sky130_fd_sc_hd__dfxtp_4 $ x4 drive for the latch tail and clears
 

@@ -182,9 +182,9 @@ Every figure names the run that made it and is marked in one of three ways:
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C), ss_hot
 (ss, 1.62 V, 125 °C, high R and C), ff_hot (ff, 1.98 V, 125 °C, low R and C) and
 ff_low_hot (ff, 1.62 V, 125 °C, low R and C). The figures of ``signoff run`` are those of
-one ``.ci/run`` on a clean clone. The rows whose run is a record, the HD3 and noise rows
-and the comparator's decision at 50 µV were run before the comparator clock moved into
-``sar_core`` and the comparator's latch was redrawn, and have not been rerun.
+one ``.ci/run`` on a clean clone of commit beaecb3. The rows whose run is a record, the
+HD3 rows and the comparator's decision at 50 µV were run before the comparator clock moved
+to the falling edge, and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +197,23 @@ and the comparator's decision at 50 µV were run before the comparator clock mov
      - Run
    * - Conversion error, eight held inputs over ±0.75 V, after best-fit offset and
        gain, 5 MS/s
-     - 0.583 LSB at tt and worst (ss_cold 0.393, ss_hot 0.000, ff_hot 0.393,
+     - 0.583 LSB at tt and worst (ss_cold 0.465, ss_hot 0.000, ff_hot 0.393,
        ff_low_hot 0.488)
      - 1 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
+   * - Moving tone, -1 dBFS, 3 cycles in 8 frames, two samples 15 LSB from zero just
+       after a crossing, worst error after a sine fit
+     - 0.828 LSB worst (tt 0.544, ss_cold 0.499, ss_hot 0.346, ff_hot 0.468, ff_low_hot
+       0.828), no code of the wrong sign
+     - 1 LSB
+     - schematic
+     - ``signoff run signoff/sar_adc.toml``
+   * - Inputs 3 and 6 LSB either side of the bit-8 trial level, both signs
+     - 0.5 LSB at every corner, and with up and dn 0.3 ns later
+     - 1 LSB
+     - schematic
+     - ``signoff run signoff/sar_adc.toml``, ``make record-late``
    * - Gain error against ±1.0 V
      - 4.5 % to 7.3 % over the five corners, 5.65 % at tt
      -
@@ -212,33 +224,35 @@ and the comparator's decision at 50 µV were run before the comparator clock mov
      -
      - schematic
      - ``signoff sim benches/records.toml convert --corner tt --samples 10``
-   * - Offset σ of coupling block and comparator, 30 seeds at tt
-     - 2.56 mV
+   * - Offset σ of coupling block and comparator, 30 seeds at tt, phases at the
+       logic's delays
+     - 2.60 mV
      - 6 mV
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - DNL, code density of a 65536-point ramp
-     - 0.163 LSB at tt, 0.245 at ss_cold, 0.179 at ss_hot, 0.235 at ff_hot, 0.274 at
-       ff_low_hot. With 30 capacitor mismatch seeds at tt, 0.147 to 0.211 LSB
+     - 0.163 LSB at tt, 0.181 at ss_cold, 0.179 at ss_hot, 0.235 at ff_hot, 0.274 at
+       ff_low_hot. With 30 capacitor mismatch seeds at tt, 0.147 to 0.211 LSB (earlier
+       frame)
      - ±0.7 LSB
      - model
      - ``signoff run signoff/sar_adc.toml`` (one corner: ``signoff sim
        signoff/sar_adc.toml model --corner C``), and ``make record-model-mismatch``
        for the seeds
    * - Missing codes
-     - 0 at all five corners and all 30 seeds
+     - 0 at all five corners, and at all 30 seeds of the earlier frame
      - 0
      - model
      - as DNL
    * - INL, end-point line
-     - 0.230 LSB at tt, 0.427 at ss_cold, 0.205 at ss_hot, 0.196 at ff_hot, 0.561 at
+     - 0.230 LSB at tt, 0.356 at ss_cold, 0.214 at ss_hot, 0.196 at ff_hot, 0.561 at
        ff_low_hot
      -
      - model
      - as DNL
    * - SNDR, -1 dBFS tone at 1879/4096 of the rate (2.294 MHz), 4096 points
-     - 59.77 dB at tt, 59.47 at ss_cold, 59.60 at ss_hot, 59.19 at ff_hot, 59.04 at
-       ff_low_hot. With 30 mismatch seeds at tt, 59.72 to 59.88 dB
+     - 59.77 dB at tt, 59.28 at ss_cold, 59.49 at ss_hot, 59.19 at ff_hot, 59.03 at
+       ff_low_hot. With 30 mismatch seeds at tt, 59.72 to 59.88 dB (earlier frame)
      - 56 dB (59 dB stretch)
      - model
      - as DNL
@@ -248,7 +262,7 @@ and the comparator's decision at 50 µV were run before the comparator clock mov
      - model
      - ``tcl/plot_datasheet.tcl`` on the same runs
    * - Agreement of model and transistor codes, eight held inputs
-     - 0 LSB at tt, ss_hot and ff_hot, 1 LSB at ss_cold and ff_low_hot
+     - 0 LSB at tt, ss_cold, ss_hot and ff_hot, 1 LSB at ff_low_hot
      - 1 LSB
      - model
      - as DNL
@@ -260,13 +274,14 @@ and the comparator's decision at 50 µV were run before the comparator clock mov
      - ``make record-sampler``, and ``signoff sim benches/records.toml sampler_tone
        --corner C`` at ss_hot and ff_hot
    * - Memory, same input after a small and after a full-scale step
-     - 0.006 LSB worst (ss_cold 0.002, ss_hot 0.006)
+     - 0.007 LSB worst (ss_cold 0.002, ss_hot 0.007)
      - 0.5 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - Comparator decision on 0.8 mV, after a large opposite decision
-     - 1.02 ns worst (ss_cold 1.00 and 1.02, ss_hot 0.88 and 0.91)
-     - 6 ns
+     - 1.04 ns worst in the comparator's own run, 1.02 ns in the converter's (ss_cold
+       1.00 and 1.02, ss_hot 0.88 and 0.91)
+     - 6 ns, and 2.0 ns that the frame gives it
      - extracted
      - ``signoff run signoff/comparator.toml``
    * - Comparator decision at 50 µV from its threshold
@@ -280,30 +295,30 @@ and the comparator's decision at 50 µV were run before the comparator clock mov
      - schematic
      - model bench, ``.noise`` of the held difference
    * - Comparator noise at the input, rms (estimate)
-     - 0.252 mV at tt, 0.194 at ss_cold, 0.284 at ss_hot, 0.351 at ff_hot
+     - 0.253 mV at tt, 0.194 at ss_cold, 0.285 at ss_hot, 0.352 at ff_hot
      -
      - schematic
      - model bench, ``.noise`` of the preamp output over its gain
    * - Power of all supplies, references, common modes and bias, 5 MS/s
-     - 0.123 mW at tt
+     - 0.124 mW at tt
      - 0.9 mW
      - schematic
      - ``signoff run signoff/sar_adc.toml``
    * - Logic power of ``sar_ctrl`` at 120 MHz, clock-gated
-     - 0.167 mW at the flow's fast corner, 0.112 mW at its slow corner, input
+     - 0.169 mW at the flow's fast corner, 0.114 mW at its slow corner, input
        activity 0.1
      - 0.3 mW budget
      - flow
      - ``signoff sim signoff/sar_adc.toml flow --corner tt`` (``doc/records/flow.rst``)
    * - Logic timing at 120 MHz, 5 % derate
-     - setup 0.260 ns at the slow corner with the comparator at its 6 ns limit, hold
-       0.079 ns at the fast corner, no route or antenna violation
+     - setup 0.092 ns at the slow corner with the comparator's 2.0 ns after clk_cmp,
+       hold 0.069 ns at the fast corner, no route or antenna violation
      - 0 ns
      - flow
      - the same run
    * - Conversion error at 10 MS/s (stretch)
-     - 466.2 LSB worst, unmet (tt 76.1, ss_cold 466.2, ss_hot 76.7, ff_hot 73.6,
-       ff_low_hot 72.4)
+     - 4.035 LSB worst, unmet at tt and ss_hot (tt 2.452, ss_cold 0.655, ss_hot 4.035,
+       ff_hot 0.464, ff_low_hot 0.464)
      - 1 LSB
      - schematic
      - ``signoff run signoff/sar_adc.toml``
@@ -467,8 +482,10 @@ Error budget
 ------------
 
 The budget below was drawn up from the runs at the four earlier corners, before the
-comparator clock moved into ``sar_core`` and the comparator's latch was redrawn, and
-does not yet cover ff_low_hot.
+comparator clock moved into ``sar_core`` and then to the falling edge and before the
+comparator's latch was redrawn, and does not yet cover ff_low_hot. Its model SNDR row is
+of those runs; the model now gives 59.77, 59.28, 59.49 and 59.19 dB at tt, ss_cold,
+ss_hot and ff_hot (clean-clone CI run, Electrical characteristics).
 
 The budget refers each term to the converter input as an rms voltage, for a -1 dBFS
 tone of 0.891 FS peak (595.8 mV rms at tt, 603.6 mV at ss_cold, 600.5 mV at ss_hot and
@@ -622,11 +639,11 @@ in the runs named here:
   its output falls to 1.14 V at ss_hot against 1.2 V.
 * Comparator node capacitance. It is 100 fF to 106 fF against at most 100 fF, so α is
   0.83 at the low MIM corner against 0.85. The offset row, which includes both, is met.
-* 10 MS/s. The stretch conversion row misses at every corner, as above.
-* Run time. The clean-clone CI run took 33 min 41 s against 30 minutes, and its memory
-  decks and the model bench's transistor conversions 7.3 to 8.1 minutes against 5.
+* 10 MS/s. The stretch conversion row misses at tt and ss_hot, as above.
+* Run time. The clean-clone CI run takes longer than the 30 minutes aimed at, and more
+  CPU time than the 150 core-minutes that a two-core CI machine allows (README).
 
-The model rows are met at all five corners in the clean-clone CI run, with 59.04 dB of
+The model rows are met at all five corners in the clean-clone CI run, with 59.03 dB of
 SNDR at ff_low_hot against the 59 dB stretch, where the model does not carry the
 leakage. The error budget puts ss_cold under the stretch once the distortion of the
 sampled tone is counted.

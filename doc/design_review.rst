@@ -25,8 +25,9 @@ signed-off converter found R17 to R22, and a review of the comparator clock in
      - high
      - cmp is the comparator's outn, high when cmpn > cmpp, which means the held
        input is above the DAC level.
-     - ``tcl/convert_post.tcl`` fails on a fitted gain that is negative or absent,
-       on a -0.75 V code at or above 512 and on a +0.75 V code at or below 511.
+     - ``linearity::summary`` (``tcl/linearity.tcl``), which the conversion bench
+       calls, fails on a fitted gain that is negative or absent, on a -0.75 V code at
+       or above 512 and on a +0.75 V code at or below 511.
        ``tests/linearity.test`` plants each of these. The comparator bench prints
        ``sign_errors``.
    * - R2
@@ -197,14 +198,14 @@ Its findings and the fixes made for them are below.
      - ``flow_setup`` was -0.072 ns, because clk_cmp left the routed logic 1.61 ns
        after clk and the comparator kept only 5.93 ns of its 6 ns.
      - high
-     - A ``dfxtp_4`` in ``sar_core``, clocked from the clock pin, retimes ``cmp_en``,
-       which the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock
-       net at ss_cold and stays high one whole clock.
-     - The ``flow`` bench: setup slack +0.26 ns at the slow corner with cmp 1.05 ns +
-       6.0 ns after the edge (``doc/records/flow.rst``). The logic bench checks that
-       ``cmp_en`` moves only on falling edges and that clk_cmp stays high at least one
-       clock (``enable_edges``, ``clock_high``). The conversion rows at every corner
-       run the transistor flip-flop.
+     - A ``dfxtp_4`` in ``sar_core`` retimes ``cmp_en``, which the logic sets half a
+       clock ahead, and clk_cmp stays high one whole clock. Since R23 it takes the
+       falling clock edge and the comparator has 2.0 ns of the frame.
+     - The ``flow`` bench: setup slack +0.092 ns at the slow corner with cmp
+       1.05 x 1.14 ns + 2.0 ns after the falling edge (``doc/records/flow.rst``). The
+       logic bench checks that ``cmp_en`` moves only on rising edges and that clk_cmp
+       stays high at least one clock (``enable_edges``, ``clock_high``). The conversion
+       rows at every corner run the transistor flip-flop.
    * - R19
      - On the same 64 sample instants the model's SNDR is 2.2 dB above the
        transistors' at ss_cold and 3.3 dB above at ff, 1.62 V, 125 C, and the eight

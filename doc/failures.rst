@@ -219,8 +219,9 @@ RTL variants came no closer than -0.065 ns (``doc/records/flow.rst``).
 Fix: a ``dfxtp_4`` in ``sar_core`` clocked from the clock pin retimes ``cmp_en``, which
 the logic sets on the falling edge. clk_cmp rises 0.43 ns after the clock net at ss_cold
 and is high for one whole clock, since a clock gate would pass only the high half of
-clk, 4.17 ns, and reset the StrongARM before its 6 ns. The setup slack is +0.26 ns with
-the comparator at its 6 ns (``doc/records/flow.rst``).
+clk, 4.17 ns, and reset the StrongARM before its 6 ns. The setup slack was +0.26 ns with
+the comparator at its 6 ns. The flip-flop has since moved to the falling edge (Comparator
+fired before its preamp had settled, below).
 
 Logic power above its budget
 ----------------------------
@@ -336,6 +337,9 @@ decision moves half a clock later, so the preamp rejoins the nodes about 5 ns be
 sign clock and each magnitude decision comes about 10 ns after its DAC lines. The
 comparator keeps 2.0 ns from clk_cmp to the capture in the logic's constraint, held by
 the ``comparator_frame`` row, where it decides 0.8 mV in about 1 ns at the slow corner.
+In the clean-clone CI run of commit beaecb3 the moving tone gives 0.346 to 0.828 LSB with
+no code of the wrong sign, the bit-8 trials 0.5 LSB at every corner (also with the DAC
+lines 0.3 ns later, ``doc/records/late.rst``) and the offset σ 2.60 mV.
 
 Loose truncation tolerance flipped comparator decisions
 -------------------------------------------------------

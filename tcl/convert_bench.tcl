@@ -51,8 +51,11 @@ proc convert {name text} {
     set run [file join $folder $name]
     file mkdir $run
     set body [file join $run body.sp]
+    if {![regsub {\n\.end\s*$} $text "\n$overrides.end\n" text]} {
+        error "convert: the $name deck does not close with .end"
+    }
     set channel [open $body w]
-    puts -nonewline $channel [string map [list "\n.end" "\n$overrides.end"] $text]
+    puts -nonewline $channel $text
     close $channel
     model_deck::write $body [file join $run deck.sp] $header $netlist $root $library
     set start [clock milliseconds]

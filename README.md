@@ -41,37 +41,42 @@ Bring vdd up before, or together with, vrefp, vrefn, vcm, vcmc and the inputs, a
 
 ## Results
 
-Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. The logic reaches the transistor benches through d_cosim bridges that delay each group of outputs by its own clock-to-output at the flow's slow corner (`cmp_en` 1.77 ns after the falling edge, ph1 2.47, ph1e 2.70, rst 2.42 and ph2 1.84 ns, up and dn 2.77 ns; `doc/records/flow.rst`), at every corner. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner. The figures are those of one `.ci/run` on a clean clone with an empty HOME.
+Every figure below names the run that made it. The comparator is simulated from its drawn layout, extracted (capacitance only), in every transistor row; the sampler, the DAC halves, the kit cells and the wire loads of `sar_core` are still schematics with estimated wires, so the sign-off table marks the rows as met on the schematic. The logic reaches the transistor benches through d_cosim bridges that delay each group of outputs by its own clock-to-output at the flow's slow corner, with each port loaded by what its pin drives in `sar_core` (`cmp_en` 1.77 ns after the rising edge, ph1 2.45 and rst 2.41 ns after the falling edge, ph1e 2.70, ph2 1.84, up and dn 2.82 ns after the rising edge; `doc/records/flow.rst`), at every corner. `signoff run` is the whole sign-off; `signoff sim` runs one bench at one corner. The figures are those of one `.ci/run` on a clean clone of commit beaecb3 with an empty HOME.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
 | convert_typical: error after best-fit offset and gain, eight held inputs, 5 MS/s | at most 1 LSB | 0.583 LSB | tt | `signoff run signoff/sar_adc.toml` |
-| convert: the same at every corner | at most 1 LSB | 0.583 LSB worst (tt 0.583, ss_cold 0.393, ss_hot 0.000, ff_hot 0.393, ff_low_hot 0.488) | five corners | `signoff run signoff/sar_adc.toml` |
-| convert_10msps (stretch) | at most 1 LSB | 466.2 LSB worst, unmet (tt 76.1, ss_cold 466.2, ss_hot 76.7, ff_hot 73.6, ff_low_hot 72.4); the bridges give every corner the slow corner's delays, and at 10 MS/s the DAC lines arrive 1.4 ns before the next comparator clock (`doc/records/stretch.rst`) | five corners | `signoff run signoff/sar_adc.toml` |
-| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.123 mW, and 0.167 mW of logic from the flow's estimate (fast corner, 120 MHz, activity 0.1), 0.290 mW in all | tt | `signoff run signoff/sar_adc.toml`; the flow bench |
+| convert: the same at every corner | at most 1 LSB | 0.583 LSB worst (tt 0.583, ss_cold 0.465, ss_hot 0.000, ff_hot 0.393, ff_low_hot 0.488) | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml convert --corner C`) |
+| convert_10msps (stretch) | at most 1 LSB | 4.035 LSB worst, unmet at tt and ss_hot (tt 2.452, ss_cold 0.655, ss_hot 4.035, ff_hot 0.464, ff_low_hot 0.464); at 10 MS/s the preamp rejoins the nodes 0.8 to 1.2 ns before the sign clock | five corners | `signoff run signoff/sar_adc.toml` |
+| power: every supply, reference, common mode and bias | at most 0.9 mW | 0.124 mW, and 0.169 mW of logic from the flow's estimate (fast corner, 120 MHz, activity 0.1), 0.293 mW in all | tt | `signoff run signoff/sar_adc.toml`; the flow bench |
+| moving (project row): -1 dBFS tone of 3 cycles in 8 frames, samples 15 LSB from zero just after a crossing on each slope, worst error after a sine fit | at most 1 LSB | 0.828 LSB worst (tt 0.544, ss_cold 0.499, ss_hot 0.346, ff_hot 0.468, ff_low_hot 0.828) | five corners | `signoff run signoff/sar_adc.toml` |
+| moving_sign (project row): codes of the moving tone on the wrong side of mid-scale | none | none at any corner | five corners | the same runs |
+| bit8_trial (project row): inputs 3 and 6 LSB either side of the bit-8 trial level of each sign, against the line of the conversion row's inputs | at most 1 LSB | 0.5 LSB at every corner | five corners | the same runs |
 | comparator_resolve: 0.8 mV decision after a large opposite one, extracted | at most 6 ns | 1.02 ns worst (ss_cold 1.00 and 1.02, ss_hot 0.88 and 0.91) | ss_cold, ss_hot | `signoff run signoff/comparator.toml` and `signoff run signoff/sar_adc.toml` |
-| offset_sigma: coupling block plus comparator, 30 seeds | at most 6 mV | 2.56 mV with the drawn comparator (4.04 mV before its latch was redrawn and the comparator clock moved into `sar_core`) | tt | `signoff run signoff/sar_adc.toml` |
-| memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.006 LSB worst (ss_cold 0.002, ss_hot 0.006) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
-| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.274 LSB worst (tt 0.163, ss_cold 0.245, ss_hot 0.179, ff_hot 0.235, ff_low_hot 0.274) | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
+| comparator_frame (project row): the same decision within the time the frame gives the comparator before the logic captures cmp | at most 2.0 ns | 1.04 ns worst | ss_cold, ss_hot | `signoff run signoff/comparator.toml` |
+| offset_sigma: coupling block plus comparator, 30 seeds, phases at the logic's delays | at most 6 mV | 2.60 mV with the drawn comparator | tt | `signoff run signoff/sar_adc.toml` |
+| memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.007 LSB worst (ss_cold 0.002, ss_hot 0.007) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
+| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.274 LSB worst (tt 0.163, ss_cold 0.181, ss_hot 0.179, ff_hot 0.235, ff_low_hot 0.274) | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
 | missing_codes: model, the same ramp | none | none at any corner | five corners | the same runs |
-| sndr: model, -1 dBFS tone at 1879/4096 of the rate, 4096 points | at least 56 dB | 59.04 dB worst (tt 59.77, ss_cold 59.47, ss_hot 59.60, ff_hot 59.19, ff_low_hot 59.04); the model carries no leakage drift, which at ff_low_hot it would need (`signoff/pending`) | five corners | the same runs |
-| sndr_stretch (stretch) | at least 59 dB | 59.04 dB worst, met | five corners | the same runs |
-| agreement: model against transistor codes, eight held inputs, noise off | at most 1 LSB | 1 LSB worst (tt 0, ss_cold 1, ss_hot 0, ff_hot 0, ff_low_hot 1) | five corners | the same runs |
+| sndr: model, -1 dBFS tone at 1879/4096 of the rate, 4096 points | at least 56 dB | 59.03 dB worst (tt 59.77, ss_cold 59.28, ss_hot 59.49, ff_hot 59.19, ff_low_hot 59.03); the model carries no leakage drift, which at ff_low_hot it would need (`signoff/pending`) | five corners | the same runs |
+| sndr_stretch (stretch) | at least 59 dB | 59.03 dB worst, met | five corners | the same runs |
+| agreement: model against transistor codes, eight held inputs, noise off | at most 1 LSB | 1 LSB worst (tt 0, ss_cold 0, ss_hot 0, ff_hot 0, ff_low_hot 1) | five corners | the same runs |
 | logic_bench: failed checks of the self-checking logic bench | none | none | Icarus, no corner | `signoff run signoff/sar_adc.toml` (alone: `signoff sim signoff/sar_adc.toml logic --corner tt`) |
 | logic_reset: outputs unknown after reset | none | none | Icarus, no corner | the same run |
 | flow_route: detailed-route violations, stock OpenROAD flow | none | none | slow and fast | `signoff run signoff/sar_adc.toml` (alone: `signoff sim signoff/sar_adc.toml flow --corner tt`) |
 | flow_antenna: antenna violations | none | none | slow and fast | the same run |
-| flow_setup: worst setup slack, 5 % derate | at least 0 ns | 0.2598 ns at the slow corner (cmp to `data[3]`, with cmp 1.05 x 1.00 ns + 6.0 ns after the edge, the comparator at its whole 6 ns) | slow and fast | the same run |
-| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0789 ns at the fast corner | slow and fast | the same run |
+| flow_setup: worst setup slack, 5 % derate | at least 0 ns | 0.0922 ns at the slow corner (cmp to `dn[6]`, with cmp 1.05 x 1.14 ns + 2.0 ns after the falling edge) | slow and fast | the same run |
+| flow_hold: worst hold slack, 5 % derate | at least 0 ns | 0.0694 ns at the fast corner | slow and fast | the same run |
 
-Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.3 % over the five corners (5.65 % at tt), the offset is at most 0.4 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The comparator clock rises 0.26 ns after the clock net at tt and 0.43 ns at ss_cold (schematic, the model bench's decision runs). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
+Other figures of the same runs: the fitted gain error of the conversion row is 4.5 % to 7.3 % over the five corners (5.65 % at tt), its offset is at most 0.4 LSB, and the track state holds after reset at every corner (`reset_wrong = 0`). The comparator clock rises half a clock after the rising edge that moves the DAC lines, 0.28 ns after the falling clock edge at tt and 0.47 ns at ss_cold (schematic, the model bench's decision runs). In the first converted frame the preamp rejoins the comparator nodes 5.0 to 5.3 ns before the sign clock and the DAC lines of bit 8 arrive 9.8 to 10.1 ns before its clock, at every corner (the conversion bench's `rejoin_to_sign_ns` and `lines_to_bit8_ns`). The drawn comparator with its switches takes 2290 um2. Traced by device group on the coupling block and comparator alone, the first drawing of the comparator had an offset sigma of 3.15 mV against 2.18 mV on the schematic, most of the rise being the latch stage's, whose latch decided in 261 ps against 147 ps with about 10 fF of wiring on each latch node. The latch is redrawn with 6.7 fF, and decides in 229 ps with 2.86 mV (`make record-offset`, `doc/records/offset_trace.rst`).
 
-The recorded runs in this table were made before the comparator clock moved into `sar_core` and before the comparator's latch was redrawn, and have not been rerun since. `make record-offset` and `make record-stretch` (below) are of the present design.
+`make record-late` is of the present design. The other recorded runs in this table were made before the comparator clock moved to the falling edge, and all but `make record-offset` and `make record-stretch` before it moved into `sar_core` and the comparator's latch was redrawn. None of them has been rerun since.
 
 | Recorded run | Figure | Run |
 |---|---|---|
+| the conversion bench with up and dn 0.3 ns later than the flow gives them | every row of the bench met at every corner: conversion 0.583 LSB, moving tone 0.828 LSB and no wrong sign, bit-8 trials 0.5 LSB worst (schematic) | `make record-late` (`doc/records/late.rst`) |
 | full-range transfer, 17 inputs over +-0.9 V | bow 0.02 to 0.14 LSB and gain error 4.3 % to 7.8 % at every corner and crossing, except a bow of 0.30 LSB at ff, 1.62 V, 125 C (leakage); full scale +-0.93 V to +-0.96 V (extracted comparator) | `make record-transfer` |
-| mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB (extracted comparator) | `signoff sim benches/records.toml convert --corner tt --samples 10` |
+| mismatch of the whole converter, 10 seeds | every seed within 1 LSB (0.583 LSB worst), gain error 5.60 % to 5.73 %, offset -2.5 to +2.4 LSB (extracted comparator) | `signoff sim benches/records.toml convert --corner tt --samples 10 --at trials=0` |
 | sampler distortion, -1 dBFS tone near 2.3 MHz, previous sample on the plates | HD3 -85.2 dBc at tt, -65.5 dBc at ss_cold and -64.0 dBc at ff, 1.62 V, 125 C, against the -70 dBc target, unmet and listed (extracted comparator) | `make record-sampler` |
 | model with capacitor mismatch, 30 seeds | see `doc/records/model.rst` | `make record-model-mismatch` |
 | leakage of the floating nodes at ff, 1.62 V, 125 C | 22.2 LSB over one conversion with the top at 1.4 V, against 0.25 LSB (extracted comparator) | `make record-leakage` |
@@ -85,7 +90,7 @@ At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest tempe
 
 ### Run times
 
-One ngspice thread per run. In one whole `.ci/run` on a clean clone with an empty HOME, which had the 8 cores to itself, the specification rows of `signoff run signoff/sar_adc.toml` took 1014 s and its four planted faults 770 s, and the whole `.ci/run` took 33 min 41 s, above the 30 minutes aimed at. There the conversion decks took 4.7 to 5.6 minutes at 5 MS/s and 3.7 to 5.5 minutes at 10 MS/s, the memory decks 7.4 and 7.9 minutes and the model bench's own transistor conversions 7.3 to 8.1 minutes, against the 5 minutes aimed at. One offset sample took 29 s to 67 s against 30 s (27 of the 30 over it), and the model bench's chain runs took 260 s to 290 s a corner (decision 6 s to 10 s, threshold 26 s to 30 s, noise 3 s to 7 s, model runs 20 s to 28 s). Each of these decks ran beside seven others. The OpenROAD flow took 221 s. The misses of the aimed times are listed in `signoff/pending`.
+One ngspice thread per run. The whole `.ci/run` on a clean clone of commit beaecb3 with an empty HOME, which had the 8 cores of this machine to itself, took 51 min 40 s of wall time and 267 core-minutes of CPU time (15921 s user and 92 s system, every simulation included). The specification rows of `signoff run signoff/sar_adc.toml` took 1453 s and its four planted faults 1393 s, most of it the DAC fault, which reruns the model bench at the five corners. In the model bench each corner runs the chain deck for 290 s to 370 s, the threshold and sign-slope searches for about 100 s each, and its own transistor conversion of the eight held inputs, and the conversion bench runs the row in 250 s to 280 s and the bit-8 trials with the moving tone in 470 s to 610 s, each beside other runs. Both figures miss their aims: 30 minutes of wall time on 8 cores, and 150 core-minutes of CPU time, which a CI machine of two cores needs to end within its 120 minutes. They are listed in `signoff/pending`.
 
 ## Running it
 
@@ -116,7 +121,8 @@ Recorded runs outside sign-off are make targets, each written up in `doc/records
 | `make record-crossings` | on-resistance, settling and comparator at the four crossings | `doc/records/crossings.rst` |
 | `make record-offset` | offset sigma of the coupling block and comparator by device group, and the preamp gain at the decision, on the drawn and the schematic comparator, tt | `doc/records/offset_trace.rst` |
 | `make record-stretch` | the 10 MS/s conversion at tt with the reset and DAC bridge delays cut | `doc/records/stretch.rst` |
-| `signoff sim benches/records.toml convert --corner tt --samples 10` | the conversion row with 10 fixed mismatch seeds | `doc/records/mismatch.rst` |
+| `make record-late` | the conversion bench at every corner with up and dn 0.3 ns later than the flow's slow corner gives them | `doc/records/late.rst` |
+| `signoff sim benches/records.toml convert --corner tt --samples 10 --at trials=0` | the conversion row with 10 fixed mismatch seeds | `doc/records/mismatch.rst` |
 
 ## Open items
 
