@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here model_deck.tcl]
 source [file join $here bit8.tcl]
 source [file join $here sine_fit.tcl]
+source [file join $here model_figures.tcl]
 
 set root [file dirname $here]
 set settings [model_deck::settings convert]
@@ -67,15 +68,6 @@ proc convert {name text} {
     return $run
 }
 
-# Read a figure that a deck printed
-proc printed {run name} {
-    set matches [regexp -all -inline -line "^$name = (\\S+)\$" [read_text [file join $run run.log]]]
-    if {[llength $matches] != 2 || ![string is double -strict [lindex $matches 1]]} {
-        error "convert: $run/run.log gives no single $name"
-    }
-    return [lindex $matches 1]
-}
-
 if {[catch {
     # Convert the row's eight inputs and fit their line
     set run [convert row [read_text [file join $root benches convert.sp]]]
@@ -88,12 +80,11 @@ if {[catch {
     }
     set result [linearity::summary $pairs]
     set line [linearity::fit $pairs]
-    set power [printed $run power_mw]
-    set reset [printed $run reset_wrong]
-    set timing {}
-    foreach name {ph2_to_rst_ns rejoin_to_sign_ns lines_to_bit8_ns} {
-        dict set timing $name [printed $run $name]
-    }
+    set timing [figures::printed [file join $run run.log] \
+        {power_mw reset_wrong ph2_to_rst_ns rejoin_to_sign_ns lines_to_bit8_ns}]
+    set power [dict get $timing power_mw]
+    set reset [dict get $timing reset_wrong]
+    set timing [dict remove $timing power_mw reset_wrong]
 
     # Convert the moving tone and the bit-8 trial inputs placed from the line
     # Both are 5 MS/s rows, so a run at another rate stops after the row.

@@ -38,7 +38,9 @@ proc figures::read_table {path fields {comment "*#"}} {
 }
 
 # Figures printed as "name = number" in a log, as a dict
-proc figures::printed {path} {
+# Lines whose value is not a number are skipped, and a later line of a name wins. Given
+# names, only those are read, and each must be printed once with a number.
+proc figures::printed {path {names {}}} {
     if {![file isfile $path]} {
         error "figures: no record at $path"
     }
@@ -46,10 +48,27 @@ proc figures::printed {path} {
     set text [read $channel]
     close $channel
     set result {}
+    set count {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            continue
+        }
+        if {[llength $names] && $name ni $names} {
+            continue
+        }
+        dict incr count $name
+        if {[string is double -strict $value]} {
             dict set result $name $value
+        } elseif {[llength $names]} {
+            error "figures: $path gives $name as $value"
+        }
+    }
+    foreach name $names {
+        if {![dict exists $count $name]} {
+            error "figures: $path gives no $name"
+        }
+        if {[dict get $count $name] != 1} {
+            error "figures: $path gives $name [dict get $count $name] times"
         }
     }
     return $result

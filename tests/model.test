@@ -111,6 +111,35 @@ test table-missing {a missing record fails} -body {
     figures::read_table [file join $cases no_such_record.txt] 4
 } -returnCodes error -match glob -result {*no record*}
 
+test printed-read {printed figures are read and other lines skipped} -body {
+    set path [makeFile "note: a line\npower_mw = 1.25\n  lag_ns = -0.5 \nsize = 3 at 4\nnote = none\n" printed_good.log]
+    figures::printed $path
+} -result {power_mw 1.25 lag_ns -0.5}
+
+test printed-names {given names, only they are read} -body {
+    set path [makeFile "level = 1\nlevel = 2\npower_mw = 1.25\nlag_ns = -0.5\n" printed_names.log]
+    figures::printed $path {lag_ns power_mw}
+} -result {power_mw 1.25 lag_ns -0.5}
+
+test printed-twice {a given name printed twice fails, with equal or unequal values} -body {
+    set path [makeFile "power_mw = 2.5\npower_mw = 2.5\n" printed_twice.log]
+    figures::printed $path {power_mw}
+} -returnCodes error -match glob -result {*power_mw 2 times*}
+
+test printed-absent {a given name that is not printed fails} -body {
+    set path [makeFile "power_mw = 2.5\n" printed_absent.log]
+    figures::printed $path {power_mw reset_wrong}
+} -returnCodes error -match glob -result {*no reset_wrong*}
+
+test printed-garbled {a given name with a value that is not a number fails} -body {
+    set path [makeFile "power_mw = 1.2.5\n" printed_garbled.log]
+    figures::printed $path {power_mw}
+} -returnCodes error -match glob -result {*power_mw as 1.2.5*}
+
+test printed-missing {a missing log fails} -body {
+    figures::printed [file join $cases no_such_log.txt]
+} -returnCodes error -match glob -result {*no record*}
+
 # Make the node levels that a chain with known parameters would give
 proc chain_levels {frames truth} {
     set levels {}
