@@ -182,9 +182,10 @@ Every figure names the run that made it and is marked in one of three ways:
 The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, high R and C), ss_hot
 (ss, 1.62 V, 125 °C, high R and C), ff_hot (ff, 1.98 V, 125 °C, low R and C) and
 ff_low_hot (ff, 1.62 V, 125 °C, low R and C). The figures of ``signoff run`` are those of
-one ``.ci/run`` on a clean clone of commit beaecb3. The rows whose run is a record, the
-HD3 rows and the comparator's decision at 50 µV were run before the comparator clock moved
-to the falling edge, and have not been rerun.
+one ``.ci/run`` on a clean clone of commit beaecb3. The model's HD3 and the comparator's
+decision at 50 µV come from runs of commit 274a082, named in their rows. The other rows
+whose run is a record, and the HD3 of the sampled tone, were run before the comparator
+clock moved to the falling edge, and have not been rerun.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +234,8 @@ to the falling edge, and have not been rerun.
    * - DNL, code density of a 65536-point ramp
      - 0.163 LSB at tt, 0.181 at ss_cold, 0.179 at ss_hot, 0.235 at ff_hot, 0.274 at
        ff_low_hot. With 30 capacitor mismatch seeds at tt, 0.147 to 0.211 LSB (earlier
-       frame)
+       frame). At the slow corners, most at ss_hot, codes 255, 256, 767 and 768 are
+       wider and narrower on transistors than this (Linearity and spectrum)
      - ±0.7 LSB
      - model
      - ``signoff run signoff/sar_adc.toml`` (one corner: ``signoff sim
@@ -257,10 +259,13 @@ to the falling edge, and have not been rerun.
      - model
      - as DNL
    * - HD3 of the same tone
-     - -76.7 dBc at tt, -67.6 at ss_cold, -76.7 at ss_hot, -87.2 at ff_hot
+     - -77.6 dBc at tt, -66.8 at ss_cold, -76.0 at ss_hot, -86.3 at ff_hot, -71.7 at
+       ff_low_hot
      -
      - model
-     - ``tcl/plot_datasheet.tcl`` on the same runs
+     - ``tcl/plot_datasheet.tcl`` on the model runs of ``make record-datasheet`` (tt,
+       ss_cold) and of ``signoff sim signoff/sar_adc.toml model --corner C`` (the
+       others), commit 274a082
    * - Agreement of model and transistor codes, eight held inputs
      - 0 LSB at tt, ss_cold, ss_hot and ff_hot, 1 LSB at ff_low_hot
      - 1 LSB
@@ -285,7 +290,7 @@ to the falling edge, and have not been rerun.
      - extracted
      - ``signoff run signoff/comparator.toml``
    * - Comparator decision at 50 µV from its threshold
-     - 0.84 ns at tt, 1.93 ns at ss_cold
+     - 0.78 ns at tt, 1.79 ns at ss_cold
      -
      - extracted
      - ``signoff sim benches/records.toml decision_sweep --corner C``
@@ -385,24 +390,26 @@ comparator, driven through two 0.6 pF coupling capacitors from plate steps. Ever
 follows a 100 mV decision of the other sign, as the sign decision of a full-scale input
 would. The input is measured from the comparator threshold, which the same deck finds
 first by a binary search after each sign of the large decision. Without mismatch the
-threshold at the plates is -0.51 mV after a positive decision at both corners, and
--0.23 mV (tt) or +0.08 mV (ss_cold) after a negative one. A falling cmp (a positive
-input) comes 0.21 ns (tt) to 0.44 ns (ss_cold) sooner than a rising one.
+threshold at the plates is -0.35 mV (tt) or -0.37 mV (ss_cold) after a positive
+decision, and -0.12 mV (tt) or +0.19 mV (ss_cold) after a negative one. A falling cmp
+(a positive input) comes about 0.20 ns (tt) to 0.41 ns (ss_cold) sooner than a rising
+one.
 
 =========  ============  ============  =================  =================
 Input      tt, positive  tt, negative  ss_cold, positive  ss_cold, negative
 =========  ============  ============  =================  =================
-50 µV      0.634 ns      0.844 ns      1.485 ns           1.930 ns
-0.8 mV     0.502 ns      0.715 ns      0.847 ns           1.284 ns
-10 mV      0.399 ns      0.610 ns      0.626 ns           1.063 ns
-100 mV     0.342 ns      0.557 ns      0.542 ns           0.980 ns
+50 µV      0.573 ns      0.779 ns      1.386 ns           1.793 ns
+0.8 mV     0.462 ns      0.664 ns      0.794 ns           1.209 ns
+10 mV      0.374 ns      0.578 ns      0.593 ns           1.009 ns
+100 mV     0.327 ns      0.530 ns      0.525 ns           0.939 ns
 =========  ============  ============  =================  =================
 
 The deck is ``benches/decision_sweep.sp``, run by ``signoff sim benches/records.toml
 decision_sweep --corner C`` at tt and ss_cold. It writes ``decision_sweep.txt`` and
-prints ``wrong_decisions`` (0 at both corners) and ``slowest_ns``. These runs were made
-with a buffer in place of the comparator clock flip-flop, before the comparator clock
-moved to the falling edge, and have not been rerun.
+prints ``wrong_decisions`` (0 at both corners) and ``slowest_ns``. The figures are
+those of ``make record-datasheet`` on commit 274a082. The deck drives clk_cmp through a
+buffer in place of the comparator clock flip-flop and steps the probe 200 ps after the
+clk_cmp fall, not at the frame's DAC lines.
 
 Decision timing of the frame
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -462,14 +469,21 @@ Linearity and spectrum
 
 DNL and INL come from the code density of a 65536-point ramp that spans 1.02 times full
 scale, with noise on. The end codes take the over-range and are left out, and INL is
-taken against the end-point line. The plot shows tt and ss_cold, the corner of the
-largest DNL. With about 62 hits a code the count itself scatters by about 0.13 LSB rms,
-which sets most of the DNL figure. The INL of ss_cold steps where the upper magnitude bits turn over
-(codes 640 and 768 on the positive side), and follows the sampling curve of that corner
-between the steps.
-The comparator threshold moves with its last decision, by 0.03 mV to 0.06 mV at the
-input after a 3 mV decision (threshold run of the model bench), and by several times
-that after a large one.
+taken against the end-point line. The plot shows tt and ss_cold, from ``make
+record-datasheet`` on commit 274a082. With about 62 hits a code the count itself
+scatters by about 0.13 LSB rms, which sets most of the DNL figure. The INL of ss_cold
+steps where the upper magnitude bits turn over (codes 640 and 768 on the positive side),
+and follows the sampling curve of that corner between the steps.
+The comparator threshold moves with its last decision. In the threshold run of the model
+bench, at its plates, it moves by at most 0.016 mV (ss_hot) between 3 mV decisions of
+each sign, and by 0.03 mV (ff_hot) to 1.24 mV (ss_hot) between 0.9 V decisions of each
+sign (the model runs of the HD3 row). The model does not carry the whole threshold
+shift of the bit-8 decision after the sign decision, because its threshold deck steps
+the plates when the DAC lines arrive, ahead of the settling of the converter's nodes. At
+the slow corners, most at ss_hot, the codes beside the bit-8 trial level (255, 256, 767
+and 768) are therefore wider and narrower on transistors than this DNL. The
+``bit8_trial`` row converts inputs 3 and 6 LSB either side of that level on
+transistors, and errs by at most 0.5 LSB at every corner.
 
 .. image:: model_spectrum.png
 

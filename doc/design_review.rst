@@ -5,9 +5,9 @@ The plan was reviewed before any circuit was drawn. The reviewers had the
 requirements and the plan only, and each finding below came with a failing case
 worked by hand. The plan already carries every fix. The last column names the test
 or run that covers the finding, and what it showed. A second review of the
-signed-off converter found R17 to R22, and a review of the comparator clock in
-``sar_core`` found R23. R17 and R19 are not mended yet, and both stand in
-``signoff/pending``.
+signed-off converter found R17 to R22, a review of the comparator clock in
+``sar_core`` found R23, and one of the model's DNL found R24. R17 and R19 are not
+mended yet, and both stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +248,9 @@ Its findings and the fixes made for them are below.
      - clk_cmp moves to the falling clock edge.
      - The ``moving``, ``moving_sign`` and ``bit8_trial`` rows at every corner, and
        ``make record-late``.
+   * - R24
+     - The model's DNL left out part of the bit-8 threshold shift after the sign decision.
+     - low
+     - The DNL rows say so.
+     - No run measures those code widths; ``bit8_trial`` errs at most 0.5 LSB beside
+       the level.

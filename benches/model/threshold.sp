@@ -20,6 +20,9 @@ sar_adc comparator threshold after each decision, for the model
 * searched after each sign of a 3 mV decision, the residue that the last bits of a
 * conversion follow, and of a 0.9 V one, the sign decision of a near full-scale input
 * that the bit-8 decision follows.
+* The plates step through 1 kohm with a 100 ps edge, ahead of the converter's nodes,
+* which follow the DAC tops through the switch drivers; the shift after a large decision
+* is therefore smaller here than in the converter at the slow corners.
 .param probe_at={4.5*tc + tco_dac}
 vplate_p plate_p_s 0 pwl(0 0.9 {2.5*tc} 0.9 {2.5*tc + edge} {0.9 + prior/2}
 + {probe_at} {0.9 + prior/2} {probe_at + edge} {0.9 + probe/2})

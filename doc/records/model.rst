@@ -16,7 +16,14 @@ the configured cells, so the comparator is the drawn one, extracted:
 - ``decision`` (``benches/model/decision.sp``) gives the decision time at 1 mV and
   10 mV for both edges of cmp, each after a large decision of the other sign.
 - ``threshold`` (``benches/model/threshold.sp``) searches the comparator threshold
-  after a 3 mV decision of each sign.
+  after a 3 mV and after a 0.9 V decision of each sign. Its plates step through 1 kohm
+  when the DAC lines arrive, ahead of the settling of the converter's nodes, so the
+  threshold shift it gives after a large decision is smaller than the converter's at
+  the slow corners, most at ss_hot, and the codes beside the bit-8 trial level (255,
+  256, 767 and 768) are wider and narrower on transistors than in the model.
+- ``sign_slope`` (``benches/model/sign_slope.sp``) finds the sign threshold of an
+  input that ramps through the sample on ``sar_core``, on a rising and on a falling
+  slope.
 - ``noise`` (``benches/model/noise.sp``) integrates the held difference's noise in the
   track state (kT/C of the sampler) and the preamp's output noise over its gain. The
   second is an estimate, because ngspice has no periodic noise analysis and the latch's

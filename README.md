@@ -56,7 +56,7 @@ Every figure below names the run that made it. The comparator is simulated from 
 | comparator_frame (project row): the same decision within the time the frame gives the comparator before the logic captures cmp | at most 2.0 ns | 1.04 ns worst | ss_cold, ss_hot | `signoff run signoff/comparator.toml` |
 | offset_sigma: coupling block plus comparator, 30 seeds, phases at the logic's delays | at most 6 mV | 2.60 mV with the drawn comparator | tt | `signoff run signoff/sar_adc.toml` |
 | memory (project row): the same input after a small step and after a full-scale step of the other sign | at most 0.5 LSB | 0.007 LSB worst (ss_cold 0.002, ss_hot 0.007) | ss_cold, ss_hot | `signoff run signoff/sar_adc.toml` |
-| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.274 LSB worst (tt 0.163, ss_cold 0.181, ss_hot 0.179, ff_hot 0.235, ff_low_hot 0.274) | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
+| dnl: model, code density of a 65536-point ramp with noise | at most 0.7 LSB | 0.274 LSB worst (tt 0.163, ss_cold 0.181, ss_hot 0.179, ff_hot 0.235, ff_low_hot 0.274); the model does not carry the whole threshold shift of the bit-8 decision after the sign decision, so at the slow corners, most at ss_hot, codes 255, 256, 767 and 768 are wider and narrower on transistors than this DNL | five corners | `signoff run signoff/sar_adc.toml` (one corner: `signoff sim signoff/sar_adc.toml model --corner C`) |
 | missing_codes: model, the same ramp | none | none at any corner | five corners | the same runs |
 | sndr: model, -1 dBFS tone at 1879/4096 of the rate, 4096 points | at least 56 dB | 59.03 dB worst (tt 59.77, ss_cold 59.28, ss_hot 59.49, ff_hot 59.19, ff_low_hot 59.03); the model carries no leakage drift, which at ff_low_hot it would need (`signoff/pending`) | five corners | the same runs |
 | sndr_stretch (stretch) | at least 59 dB | 59.03 dB worst, met | five corners | the same runs |
