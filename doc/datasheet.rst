@@ -293,7 +293,8 @@ clock moved to the falling edge, and have not been rerun.
      - 0.78 ns at tt, 1.79 ns at ss_cold
      -
      - extracted
-     - ``signoff sim benches/records.toml decision_sweep --corner C``
+     - ``signoff sim benches/records.toml decision_sweep --corner C`` (``make
+       record-datasheet``, commit 274a082)
    * - Sampled (kT/C) noise at the input, rms
      - 0.102 mV at tt, 0.081 at ss_cold, 0.112 at ss_hot, 0.128 at ff_hot
      -

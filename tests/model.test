@@ -121,7 +121,7 @@ test printed-names {given names, only they are read} -body {
     figures::printed $path {lag_ns power_mw}
 } -result {power_mw 1.25 lag_ns -0.5}
 
-test printed-twice {a given name printed twice fails, with equal or unequal values} -body {
+test printed-twice {a given name printed twice fails} -body {
     set path [makeFile "power_mw = 2.5\npower_mw = 2.5\n" printed_twice.log]
     figures::printed $path {power_mw}
 } -returnCodes error -match glob -result {*power_mw 2 times*}

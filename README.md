@@ -90,7 +90,7 @@ At ff, 1.62 V and 125 C (fast devices at the lowest supply and the highest tempe
 
 ### Run times
 
-One ngspice thread per run. The whole `.ci/run` on a clean clone of commit beaecb3 with an empty HOME, which had the 8 cores of this machine to itself, took 51 min 40 s of wall time and 267 core-minutes of CPU time (15921 s user and 92 s system, every simulation included). The same run of commit 30dbd97, which changed documents, comments and the placement of given parameters in the conversion command, took 61 min 23 s and 335 core-minutes (20014 s user and 111 s system), with the same figures. The same run of commit 2109974, which changed documents, plots and how the conversion command reads its deck's figures, took 36 min 12 s and 197 core-minutes (11729 s user and 80 s system), with the same figures again; there the specification rows took 1185 s and the faults 818 s. The specification rows of `signoff run signoff/sar_adc.toml` took 1453 s and its four planted faults 1393 s, most of it the DAC fault, which reruns the model bench at the five corners. In the model bench each corner runs the chain deck for 290 s to 370 s, the threshold and sign-slope searches for about 100 s each, and its own transistor conversion of the eight held inputs, and the conversion bench runs the row in 250 s to 280 s and the bit-8 trials with the moving tone in 470 s to 610 s, each beside other runs. Both figures miss their aims: 30 minutes of wall time on 8 cores, and 150 core-minutes of CPU time, which a CI machine of two cores needs to end within its 120 minutes. They are listed in `signoff/pending`.
+One ngspice thread per run. The whole `.ci/run` on a clean clone of commit beaecb3 with an empty HOME, which had the 8 cores of this machine to itself, took 51 min 40 s of wall time and 267 core-minutes of CPU time (15921 s user and 92 s system, every simulation included). The same run of commit 30dbd97, which changed documents, comments and the placement of given parameters in the conversion command, took 61 min 23 s and 335 core-minutes (20014 s user and 111 s system), with the same figures. The same run of commit 2109974, which changed documents, plots and how the conversion command reads its deck's figures, took 36 min 12 s and 197 core-minutes (11729 s user and 80 s system), with the same figures again; there the specification rows took 1185 s and the faults 818 s. In the run of beaecb3 the specification rows of `signoff run signoff/sar_adc.toml` took 1453 s and its four planted faults 1393 s, most of it the DAC fault, which reruns the model bench at the five corners. In the model bench each corner runs the chain deck for 290 s to 370 s, the threshold and sign-slope searches for about 100 s each, and its own transistor conversion of the eight held inputs, and the conversion bench runs the row in 250 s to 280 s and the bit-8 trials with the moving tone in 470 s to 610 s, each beside other runs. Both figures miss their aims: 30 minutes of wall time on 8 cores, and 150 core-minutes of CPU time, which a CI machine of two cores needs to end within its 120 minutes. They are listed in `signoff/pending`.
 
 ## Running it
 
